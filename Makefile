@@ -1,0 +1,32 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/mamdle.toml
+BENCH ?= ac
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc
+
+.PHONY: all build test signoff sim clean
+
+all: build test
+
+build: $(GENERATED)
+
+benches/channel.spice: model/channel.py
+	$(PYTHON) -m model.channel
+
+benches/prbs7_5g.inc benches/prbs7_6g.inc: benches/gen_stimulus.py measure/prbs.py
+	$(PYTHON) benches/gen_stimulus.py
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+sim: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

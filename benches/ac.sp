@@ -1,0 +1,53 @@
+MAMDLE S21 with both taps and with the LF tap alone
+.include ../circuits/core.spice
+.include ../circuits/mamdle.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* SOURCE
+* 100 ohm differential, AC-coupled as on the board
+vsp srcp 0 dc 0 ac 0.5
+vsn srcn 0 dc 0 ac 0.5 180
+rsp srcp cp 50
+rsn srcn cn 50
+ccp cp inp 10n
+ccn cn inn 10n
+
+* LOAD
+rload outp outn 100
+
+* TAP CODES
+* every code pin through 1k to its tap's setting node, which the control block moves
+rlc0 lf_code0 lfset 1k
+rlc1 lf_code1 lfset 1k
+rlc2 lf_code2 lfset 1k
+rlc3 lf_code3 lfset 1k
+rhc0 hf_code0 hfset 1k
+rhc1 hf_code1 hfset 1k
+rhc2 hf_code2 hfset 1k
+rhc3 hf_code3 hfset 1k
+rlfup lfset vdd 1
+rlfdown lfset 0 1e12
+rhfup hfset vdd 1
+rhfdown hfset 0 1e12
+
+xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle
+
+.control
+set num_threads=1
+set filetype=binary
+
+* BOTH TAPS AT FULL CODE
+ac dec 100 10meg 20g
+let s21 = 2*(v(outp)-v(outn))
+write ac_both.raw s21
+
+* LF TAP ALONE
+alter rhfup = 1e12
+alter rhfdown = 1
+ac dec 100 10meg 20g
+let s21 = 2*(v(outp)-v(outn))
+write ac_lf.raw s21
+.endc
+.end

@@ -1,0 +1,50 @@
+MAMDLE eye, PRBS7 at 6 Gb/s through the bench channel
+.include ../circuits/core.spice
+.include ../circuits/mamdle.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+.include channel.spice
+.include prbs7_6g.inc
+
+* SOURCE
+* 800 mVpp differential EMF behind 100 ohm, so 400 mVpp into a matched load
+rsp srcp chp 50
+rsn srcn chn 50
+xchannel chp chn rxp rxn channel
+ccp rxp inp 10n
+ccn rxn inn 10n
+
+* LOAD
+rload outp outn 100
+
+* TAP CODES
+* every code pin through 1k to its tap's setting node, which the control block can move
+rlc0 lf_code0 lfset 1k
+rlc1 lf_code1 lfset 1k
+rlc2 lf_code2 lfset 1k
+rlc3 lf_code3 lfset 1k
+rhc0 hf_code0 hfset 1k
+rhc1 hf_code1 hfset 1k
+rhc2 hf_code2 hfset 1k
+rhc3 hf_code3 hfset 1k
+rlfup lfset vdd 1
+rlfdown lfset 0 1e12
+rhfup hfset vdd 1
+rhfdown hfset 0 1e12
+
+xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle
+
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn) v(vdd) i(vdd)
+tran 2p 63.5n 0 2p
+let vout = v(outp)-v(outn)
+write eye.raw vout
+meas tran supply_current avg i(vdd) from=10n to=63.5n
+meas tran supply_voltage avg v(vdd) from=10n to=63.5n
+let power_mw = -supply_current*supply_voltage*1e3
+print power_mw
+.endc
+.end

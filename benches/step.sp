@@ -1,0 +1,65 @@
+MAMDLE step response with both taps and with each tap alone
+.include ../circuits/core.spice
+.include ../circuits/mamdle.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* SOURCE
+* 200 mV differential EMF step with a 30 ps edge at 1 ns, behind 100 ohm, AC-coupled
+vsp srcp 0 pwl(0 -50m 1n -50m 1.03n 50m)
+vsn srcn 0 pwl(0 50m 1n 50m 1.03n -50m)
+rsp srcp cp 50
+rsn srcn cn 50
+ccp cp inp 10n
+ccn cn inn 10n
+
+* LOAD
+rload outp outn 100
+
+* TAP CODES
+rlc0 lf_code0 lfset 1k
+rlc1 lf_code1 lfset 1k
+rlc2 lf_code2 lfset 1k
+rlc3 lf_code3 lfset 1k
+rhc0 hf_code0 hfset 1k
+rhc1 hf_code1 hfset 1k
+rhc2 hf_code2 hfset 1k
+rhc3 hf_code3 hfset 1k
+rlfup lfset vdd 1
+rlfdown lfset 0 1e12
+rhfup hfset vdd 1
+rhfdown hfset 0 1e12
+
+xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle
+
+.control
+set num_threads=1
+set filetype=binary
+save v(srcp) v(srcn) v(outp) v(outn)
+
+* BOTH TAPS AT FULL CODE
+tran 2p 9n 0 2p
+let vin = v(srcp)-v(srcn)
+let vout = v(outp)-v(outn)
+write step_both.raw vin vout
+
+* LF TAP ALONE
+alter rhfup = 1e12
+alter rhfdown = 1
+tran 2p 9n 0 2p
+let vin = v(srcp)-v(srcn)
+let vout = v(outp)-v(outn)
+write step_lf.raw vin vout
+
+* HF TAP ALONE
+alter rhfup = 1
+alter rhfdown = 1e12
+alter rlfup = 1e12
+alter rlfdown = 1
+tran 2p 9n 0 2p
+let vin = v(srcp)-v(srcn)
+let vout = v(outp)-v(outn)
+write step_hf.raw vin vout
+.endc
+.end

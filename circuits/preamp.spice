@@ -1,0 +1,45 @@
+.subckt preamp inp inn sp sn ib vdd vss
+
+* INPUT TERMINATION
+* four 200 ohm units a side give 50 ohm, matched to the 100 ohm differential source
+XRtp inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
+XRtn inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
+
+* COMMON-MODE DIVIDER
+* 10k over 26k sets about 0.72 vdd, so PRE1's tail keeps 0.4 V
+XRcmt vdd vcm vss sky130_fd_pr__res_high_po w=1.41 l=43 mult=1 m=1
+XRcmb vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=112 mult=1 m=1
+* 2 pF holds vcm quiet above 10 MHz
+XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1 m=1
+
+* PRE1
+* 140 um at 29 uA/um gives 33 mS a side, which holds input-referred noise near 430 uV
+XM1p an inp t1 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+XM1n ap inn t1 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+* three units a side, 67 ohm: gain near 2.2
+XR1p vdd ap vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=3 m=3
+XR1n vdd an vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=3 m=3
+
+* PRE2
+* 2 mA a side at 0.35 V overdrive keeps PRE2 linear at the equalised peak swing
+XM2p sn ap t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2n sp an t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* R_S: two units a side, 100 ohm, shared with the taps
+XRsp vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=2 m=2
+XRsn vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=2 m=2
+
+* PRE1 OUTPUT POLE
+* 0.27 pF a side puts a pole near 6 GHz outside the loops, so the LF loop's third-harmonic
+* peak is held 7 dB down at the cost of 0.5 dB of boost
+XCap ap vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
+XCan an vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
+
+* TAIL MIRROR
+* 8 um diode takes ib = 100 uA at 12.5 uA/um
+XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 80x for 8 mA
+XMt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+* 40x for 4 mA
+XMt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 m=1
+.ends preamp

@@ -1,0 +1,169 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from measure import ac, eye, loop, step
+from measure.prbs import prbs7
+from measure.raw import MeasureError, read
+
+F_REF = 100e6  # boost reference, Hz
+SECONDARY_BAND = (4e9, 8e9)  # Hz
+F_MAX = 20e9  # highest loop crossing judged, Hz
+PRBS_LENGTH = 127
+SETTLE_BITS = 127
+EYE_BITS = 254
+SETTLE_TOL = 0.01
+START_TOL = 0.05
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def _measure(path, names, function):
+    traces = read(path, names)
+    try:
+        return function(traces)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
+# BENCHES
+
+def bench_ac(folder, options):
+    boost_db, peak_hz = _measure(
+        folder / "ac_both.raw", ["frequency", "s21"],
+        lambda trace: ac.boost(trace["frequency"], trace["s21"], f_ref=F_REF))
+    secondary_db = _measure(
+        folder / "ac_lf.raw", ["frequency", "s21"],
+        lambda trace: ac.secondary(trace["frequency"], trace["s21"], band=SECONDARY_BAND))
+    return [("boost_db", boost_db), ("peak_ghz", peak_hz / 1e9), ("lf_secondary_db", secondary_db)]
+
+
+def _first_crossing(trace):
+    found = loop.crossings(trace["frequency"], trace["tr"])
+    if not found:
+        raise MeasureError("return ratio never crosses -180 degrees")
+    return 10 ** (found[0][1] / 20)
+
+
+def bench_loop(folder, options):
+    figures = []
+    for tap in ("both", "lf", "hf"):
+        margin = _measure(
+            folder / f"loop_{tap}.raw", ["frequency", "tr"],
+            lambda trace: loop.gain_margin(trace["frequency"], trace["tr"], f_max=F_MAX))
+        figures.append((f"margin_{tap}_db", margin))
+
+    hf = _measure(folder / "loop_hf.raw", ["frequency", "tr"], _first_crossing)
+    lf = _measure(folder / "loop_lf.raw", ["frequency", "tr"], _first_crossing)
+    figures.append(("tap_ratio", hf / lf))
+    return figures
+
+
+def _settle(trace):
+    start = step.midpoint(trace["time"], trace["vin"])
+    return step.settling_time(trace["time"], trace["vout"], start, tol=SETTLE_TOL)
+
+
+def bench_step(folder, options):
+    figures = []
+    for tap in ("both", "lf", "hf"):
+        seconds = _measure(folder / f"step_{tap}.raw", ["time", "vin", "vout"], _settle)
+        figures.append((f"settle_{tap}_ns", seconds * 1e9))
+    return figures
+
+
+def bench_eye(folder, options):
+    if options.rate is None or not 0 < options.rate < math.inf:
+        raise MeasureError("eye needs --rate, the bit rate in bit/s")
+    bit_period = 1 / options.rate
+    pattern = prbs7(PRBS_LENGTH)
+    t_start = SETTLE_BITS * bit_period
+    t_stop = (SETTLE_BITS + EYE_BITS) * bit_period
+
+    eye_v, errors, _, _ = _measure(
+        folder / "eye.raw", ["time", "vout"],
+        lambda trace: eye.inner_eye(trace["time"], trace["vout"], bit_period, pattern, t_start, t_stop))
+    return [("eye_mv", eye_v * 1e3), ("bit_errors", errors)]
+
+
+def bench_startup(folder, options):
+    typical = options.typical
+    if typical is None or not 0 < typical < math.inf:
+        raise MeasureError("startup needs --typical, the typical settled current in A")
+
+    def start_time(trace):
+        settled = step.tail_mean(trace["time"], trace["iref"])
+        if settled < typical / 2:
+            raise MeasureError(f"iref settles at {settled:.4g} A, under half of the typical {typical:.4g} A")
+        return step.settling_time(trace["time"], trace["iref"], 0.0, tol=START_TOL, initial=0.0)
+
+    times = [_measure(folder / f"startup_{run}.raw", ["time", "iref"], start_time) for run in ("ramp", "zero")]
+    return [("start_us", max(times) * 1e6)]
+
+
+BENCHES = {
+    "ac": bench_ac,
+    "loop": bench_loop,
+    "step": bench_step,
+    "eye": bench_eye,
+    "startup": bench_startup,
+}
+OPTIONS = {"rate": "eye", "typical": "startup"}
+
+
+# COMMAND
+
+def _parse(argv):
+    parser = _Parser(prog="python3 -m measure.post", description="Figures from the raw files of one signoff run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--rate", type=float, help="bit rate of the eye bench, bit/s")
+    parser.add_argument("--typical", type=float, help="typical settled iref of the startup bench, A")
+    options = parser.parse_args(argv)
+    for option, bench in OPTIONS.items():
+        if getattr(options, option) is not None and options.bench != bench:
+            raise MeasureError(f"--{option} applies to the {bench} bench only")
+    return options
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def _complain(message):
+    print("measure.post: " + " ".join(message.split()), file=sys.stderr)
+
+
+def main(argv=None):
+    try:
+        options = _parse(argv)
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise MeasureError(f"run folder {folder} does not exist")
+        figures = BENCHES[options.bench](folder, options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        _complain(str(error))
+        return 1
+    except Exception as error:
+        _complain(f"unexpected {type(error).__name__}: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
