@@ -7,9 +7,12 @@ JOBS ?= $(shell nproc)
 
 GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc
 
-.PHONY: all build test signoff sim clean
+.PHONY: all setup build test signoff sim clean
 
 all: build test
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 
 build: $(GENERATED)
 

@@ -54,10 +54,12 @@ still open in ``signoff/pending`` are named as such.
      - Crossing run outside CI, not run yet (``signoff/pending``).
    * - The start-up bench could not fail.
      - moderate
-     - Start from a forced zero-current state as well as a 1 us ramp, settle within 5%, no figure under half
-       the typical current.
+     - Start from a forced zero-current state as well as a 1 us ramp and settle within 5%. A reference that
+       settles under half its typical current has not started, and the bench gives the record length as its
+       start time, so it can never pass.
      - Row ``startup`` at every corner and the planted fault ``startup_dead``.
    * - LF secondary peak at its limit at ff_cold (5.99 dB).
      - moderate
-     - Suppression moved outside the loop (output pole near 5 GHz), budgeted with boost at ff_cold.
+     - Suppression moved outside the loops: an output pole near 5 GHz and a PRE1 pole near 6 GHz, budgeted
+       with boost at ff_cold.
      - Row ``lf_secondary_peak`` at every corner (bench ``ac``).

@@ -96,10 +96,14 @@ def bench_startup(folder, options):
     if typical is None or not 0 < typical < math.inf:
         raise MeasureError("startup needs --typical, the typical settled current in A")
 
+    # A reference that settles under half its typical current has not started within the record, so the
+    # record length stands as a lower bound on its start time. Settling on a stuck value must never pass.
     def start_time(trace):
         settled = step.tail_mean(trace["time"], trace["iref"])
         if settled < typical / 2:
-            raise MeasureError(f"iref settles at {settled:.4g} A, under half of the typical {typical:.4g} A")
+            _complain(f"iref settles at {settled:.4g} A, under half of the typical {typical:.4g} A; "
+                      "the record length is given as the start time")
+            return trace["time"][-1]
         return step.settling_time(trace["time"], trace["iref"], 0.0, tol=START_TOL, initial=0.0)
 
     times = [_measure(folder / f"startup_{run}.raw", ["time", "iref"], start_time) for run in ("ramp", "zero")]

@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 
 import decks
 from decks import figures, run_post
+from measure.raw import read
 
 
 def copy_run(run, tmp_path):
@@ -78,7 +79,10 @@ def test_startup(startup_run, tmp_path, swap):
 
 
 def test_startup_too_little_current(startup_run):
-    assert_refused(run_post(startup_run, "startup", "--typical", f"{3 * decks.START_CURRENT:g}"), "startup_ramp.raw", "under half")
+    result = run_post(startup_run, "startup", "--typical", f"{3 * decks.START_CURRENT:g}")
+    record = read(startup_run / "startup_zero.raw", ["time"])["time"][-1]
+    assert figures(result) == {"start_us": pytest.approx(record * 1e6, rel=1e-6)}
+    assert "under half" in result.stderr
 
 
 @pytest.mark.parametrize("rate", [5e9, 6e9])

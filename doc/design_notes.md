@@ -1,0 +1,21 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the bench, the corner and the run (every run here is on the schematic, with estimated wire loads).
+
+## Baseline offset in the eye bench
+The first eye run at tt gave a 15.9 mV inner eye and 127 bit errors, with the output sitting 72 mV below differential zero. The stimulus began at the first bit's level (+200 mV a side), so the operating point charged the board's AC-coupling capacitors to that level. The 1 us time constant of 10 nF and 100 ohm then held the offset over the whole 76 ns run. The stimulus now idles at 0 V differential at t = 0 and ramps to the first bit in 30 ps. The eye at tt became 121.7 mV with no errors (bench eye).
+
+## Inductor model dropped from the netlist
+The first line netlist held the inductor as its own subcircuit in circuits/line.spice. signoff takes only the subcircuit named after each listed cell from its file, so the inductor was missing and ngspice stopped with an unknown subcircuit. Each inductor is now a series L and R written inline in the line.
+
+## LF third-harmonic peak
+With the LF tap alone at full code, the loop's peak at three times its frequency (6.5 GHz) stood only 2.5 dB under the main peak at tt (bench ac, ideal bias currents), against the 6 dB that the specification asks. The loop gain at 6.5 GHz was limited only by the S pole. We added two poles outside the loops: 1.1 pF a side at the output (near 5 GHz with 25 ohm) and 0.27 pF a side at PRE1's output (near 6 GHz). Together they cost about 1.3 dB of boost, which the taps recover, and they lift the secondary margin to 7.9 dB at tt and 6.6 dB at ff_cold.
+
+## Combined peak too high
+With 25 ps sections and equal tap currents the combined peak fell at 2.63 GHz at tt, which leaves no room for the fast corner. The section delay was raised to 26 ps (1.3 nH, 0.52 pF) and the LF tap's reference current set to 1.48 times the HF tap's. The peak is now 2.48 GHz at tt, 2.27 GHz at ss_hot and 2.74 GHz at ff_cold.
+
+## Noise over budget
+The first preamp (PRE1 100 um at 6 mA, 25 mS a side) gave 547 uV input-referred at tt against 600 uV, with flicker noise of 27 nV/rtHz at 10 MHz and about 6 nV/rtHz near the peak. PRE1 is now 140 um at 8 mA (33 mS a side), which lowers both its own noise and that of every later stage referred to the input. Noise is 434 uV at tt and 451 uV at ss_hot (bench noise), and S11 stays at -17.9 dB or better.
+
+## Bias output against supply
+The constant-gm reference's outputs move by about 1% for each 1% of supply, from DIBL in the short K = 4 device whose drain follows vdd. Two cascoded variants cut this to 2 to 3% but spread gm R from 0.71 to 0.83 (or worse) over the corners, so the plain core was kept for its gm R of 0.685 to 0.712. This is the trade to revisit if supply noise matters to the loop gain.
