@@ -19,7 +19,7 @@ build: $(GENERATED)
 benches/channel.spice: model/channel.py
 	$(PYTHON) -m model.channel
 
-benches/prbs7_5g.inc benches/prbs7_6g.inc: benches/gen_stimulus.py measure/prbs.py
+benches/prbs7_5g.inc benches/prbs7_6g.inc &: benches/gen_stimulus.py measure/prbs.py
 	$(PYTHON) benches/gen_stimulus.py
 
 test: build

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan (revision 1) was given, with the specification and its limits, to reviewers who had no part in it.
-They worked concrete cases by hand and found the faults below. Revision 2 of the plan fixed each one before
-any circuit was drawn. The last column names the bench, row or recorded run that now covers the case. Rows
+Revision 1 of the MAMDLE architecture was reviewed against the specification and its limits by people with
+no part in it, who worked concrete cases by hand (headroom, range, stability and start-up at the worst
+corner). The faults below were found that way, and revision 2 of the architecture fixed each one before any
+circuit was drawn. The last column names the bench, row or recorded run that now covers the case. Cases
 still open in ``signoff/pending`` are named as such.
 
 .. list-table::
