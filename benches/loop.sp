@@ -17,19 +17,7 @@ ccn cn inn 10n
 * LOAD
 rload outp outn 100
 
-* TAP CODES
-rlc0 lf_code0 lfset 1k
-rlc1 lf_code1 lfset 1k
-rlc2 lf_code2 lfset 1k
-rlc3 lf_code3 lfset 1k
-rhc0 hf_code0 hfset 1k
-rhc1 hf_code1 hfset 1k
-rhc2 hf_code2 hfset 1k
-rhc3 hf_code3 hfset 1k
-rlfup lfset vdd 1
-rlfdown lfset 0 1e12
-rhfup hfset vdd 1
-rhfdown hfset 0 1e12
+.include tap_codes.inc
 
 * INJECTION
 * the buffer gate (forward side) is b = s + vinj; the current source drives the S side
