@@ -2,30 +2,32 @@
 
 * BETA MULTIPLIER
 
-* L = 0.15 as in the signal pairs, so that its gm tracks theirs. 1 um fingers at 50 uA/um keep it in strong inversion.
-Xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* W/L = 16 at 88 uA puts the core in moderate inversion. Its current then rises less than 1/(mu R^2)
+* at slow and hot corners, which is what the wide signal pairs need to hold their g R: the loop margin
+* spreads under 1 dB over the locked corners and crossing rows, against 3.7 dB with a short-channel core.
+* L = 2 for matching, since every loop current follows this core.
+Xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* Four times the diode (K = 4) for gm = 1/R in the square law. The short channel gives gm R = 0.70 instead,
-* which holds within 2% over the corners.
-Xwide pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* K = 4
+Xwide pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 
-* 1.06 kohm sets 100 uA a branch at tt, and the 2.85 um width keeps edge variation small
+* 1.06 kohm sets 88 uA a branch at tt, and the 2.85 um width keeps edge variation small
 Xres degen vss vss sky130_fd_pr__res_high_po w=2.85 l=8.05
 
-* Wide, so that the diode drop leaves Xwide 0.42 V of drain headroom at ss_cold (Vdsat 0.08 V)
-Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Wide, so that the diode drop leaves Xwide its drain headroom at ss_cold. L = 2 holds the output
+* currents' mismatch near 2% (it was 6% at L = 0.5, which cost 1 dB of loop margin).
+Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+Xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * OUTPUTS
-
-* Copies of the mirror device, 100 uA each. Vdsat is 0.21 V at worst, so they hold up to 1.0 V at 1.71 V.
-* The two tap sources are kept apart because their ratio is a design value: ib_lf is 1.48 times the
-* others, which centres the combined peak near 2.47 GHz.
-Xpre ib_pre pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xlf ib_lf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=59.2 l=0.5 nf=4 ad=8.584 as=12.88 pd=60.36 ps=90.54
-Xhf ib_hf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xout ib_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 1.21 times the mirror device, 100 uA each at tt. The taps' sources are set apart because their
+* full-code loop gain is a design value: 1.3 times the first cut's, with LF at 1.48 times HF, which
+* centres the combined peak near 2.5 GHz.
+Xpre ib_pre pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2
+Xbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2
+Xlf ib_lf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=283.3 l=1 nf=24 ad=41.1 as=44.5 pd=290.4 ps=314.6
+Xhf ib_hf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=191.4 l=1 nf=16 ad=27.75 as=31.2 pd=196 ps=220.5
+Xout ib_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2
 
 * START-UP
 

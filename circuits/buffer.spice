@@ -1,14 +1,16 @@
 .subckt buffer sp sn lp ln ib vdd vss
 
 * PAIR
-* 64 um at 70 uA/um: 25 mS a side at 0.35 V overdrive, drains crossed so lp follows sp
-XMp ln sp tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMn lp sn tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* Low threshold, 128 um at 16 uA/um: 30 mS a side at tt, far below the gm peak, so the reference
+* current still moves g_b at ss_hot_low. Drains crossed so lp follows sp.
+XMp ln sp tail vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+XMn lp sn tail vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 
 * TAIL MIRROR
-XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 90x for 9 mA
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=720 l=0.5 nf=72 ad=104.4 as=107.3 pd=740.9 ps=761.5
+* 6.25 uA/um in both keeps the tail's Vdsat near 0.15 V at ss_hot_low
+XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 43x for 4.2 mA
+XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=688 l=0.5 nf=172 ad=99.76 as=100.92 pd=737.88 ps=746.46
 XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 m=1
 
 * SUPPLY DECOUPLING

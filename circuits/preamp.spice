@@ -6,9 +6,9 @@ XRtp inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 XRtn inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 
 * COMMON-MODE DIVIDER
-* 10k over 26k sets about 0.72 vdd, so PRE1's tail keeps 0.4 V
+* 10k over 32k sets 0.76 vdd, which keeps PRE1's tail out of triode at ss_hot_low
 XRcmt vdd vcm vss sky130_fd_pr__res_high_po w=1.41 l=43 mult=1 m=1
-XRcmb vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=112 mult=1 m=1
+XRcmb vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=137.5 mult=1 m=1
 * 2 pF holds vcm quiet above 10 MHz
 XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1 m=1
 
@@ -21,9 +21,10 @@ XR1p vdd ap vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=3 m=3
 XR1n vdd an vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=3 m=3
 
 * PRE2
-* 2 mA a side at 0.35 V overdrive keeps PRE2 linear at the equalised peak swing
-XM2p sn ap t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM2n sp an t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 2 mA a side at 0.35 V overdrive keeps PRE2 linear at the equalised peak swing. Low threshold,
+* because its gate sits on PRE1's load and its tail needs the room at ss_hot_low.
+XM2p sn ap t2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2n sp an t2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * R_S: two units a side, 100 ohm, shared with the taps
 XRsp vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=2 m=2
 XRsn vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=2 m=2
@@ -35,11 +36,11 @@ XCap ap vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
 XCan an vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
 
 * TAIL MIRROR
-* 8 um diode takes ib = 100 uA at 12.5 uA/um
-XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 24 um diode takes ib = 100 uA at 4.2 uA/um, low enough for a 0.18 V Vdsat at ss_hot_low
+XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * 80x for 8 mA
-XMt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+XMt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=279.85 pd=1975.7 ps=1986.0
 * 40x for 4 mA
-XMt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+XMt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=96 ad=139.2 as=140.65 pd=988.1 ps=998.4
 XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 m=1
 .ends preamp

@@ -1,7 +1,8 @@
 .subckt tail_dac tail code0 code1 code2 code3 ib vss
 
 * REFERENCE
-* 8 um diode for ib = 100 uA, so an 8.64 um unit carries 108 uA and full code 1.62 mA
+* 8 um diode for ib (97 uA on HF, 144 uA on LF at tt), so each 8.64 um unit carries 1.08 ib and full
+* code is 1.56 mA on HF and 2.28 mA on LF
 XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * UNIT MIRRORS
@@ -23,7 +24,7 @@ XMu13 leg3 ib vss vss sky130_fd_pr__nfet_01v8 w=8.64 l=0.5 nf=2 ad=1.253 as=2.50
 XMu14 leg3 ib vss vss sky130_fd_pr__nfet_01v8 w=8.64 l=0.5 nf=2 ad=1.253 as=2.506 pd=9.22 ps=18.44
 
 * CODE SWITCHES
-* 2 um a unit keeps each switch under 50 mV at its leg current
+* 2 um a unit keeps each switch under 50 mV at the LF leg current
 XMs0 tail code0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs1 tail code1 leg1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs2 tail code2 leg2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
