@@ -1,11 +1,21 @@
 Design review
 =============
 
-Revision 1 of the MAMDLE architecture was reviewed against the specification and its limits by people with
-no part in it, who worked concrete cases by hand (headroom, range, stability and start-up at the worst
-corner). The faults below were found that way, and revision 2 of the architecture fixed each one before any
-circuit was drawn. The last column names the bench, row or recorded run that now covers the case. Cases
-still open in ``signoff/pending`` are named as such.
+Revision 1 of the MAMDLE architecture was reviewed against the specification and its limits by reviewers
+with no part in it. They worked by reading and arithmetic, with no circuit simulation, and took concrete
+cases through the plan (headroom, range, stability and start-up at the worst corner). Revision 2 fixed each
+fault below before any circuit was drawn.
+
+Revision 3 followed the first circuit. Its netlists and waveforms were read, its benches were run at the
+crossings that the specification's ranges allow, three more cases came from a second reading of the plan,
+and one reviewer with no part in the plan read revision 3 by arithmetic. The second table holds those
+findings and the three cases.
+
+The last column names the bench, row or recorded run that covers each case. Cases still open in
+``signoff/pending`` are named as such.
+
+Round 1, revision 1
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -64,3 +74,79 @@ still open in ``signoff/pending`` are named as such.
      - Suppression moved outside the loops: an output pole near 5 GHz and a PRE1 pole near 6 GHz, budgeted
        with boost at ff_cold.
      - Row ``lf_secondary_peak`` at every corner (bench ``ac``).
+
+Round 2, revision 3
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The locked corners paired slow transistors with high passives and fast with low, which cancel. At
+       ss, 85 C, 1.71 V, low passives the boost was 7.23 dB, and at ff, -20 C, 1.89 V, high passives the
+       margin was 3.23 dB.
+     - serious
+     - Fifth locked corner ss_hot_low and the crossing rows ff_cold_high and ff_hot_low. The buffer is a wide
+       low-threshold pair far below its gm peak, and the reference core runs in moderate inversion, so the
+       full-code margin now spreads about 1 dB.
+     - Every row at ss_hot_low (``signoff/mamdle.toml``), every row in ``signoff/crossings.toml``.
+   * - Tails in triode: the buffer's at ss_hot (0.22 V against 0.23 V) and at ss_hot_low (0.14 V against
+       0.28 V), and PRE2's at ss_hot_low. The 1.2 V floor at node S did not catch it.
+     - serious
+     - The rule is set at the devices: every tail and mirror output keeps Vds 50 mV above Vdsat. Wider tails
+       at lower current density, low-threshold buffer and PRE2 pairs, input common mode at 0.76 vdd.
+     - Row ``headroom`` at every locked corner and crossing row (bench ``headroom``).
+   * - At ff, 85 C, 1.71 V, low passives the eye was 59.8 mV and the noise 626 uV.
+     - serious
+     - Crossing row ff_hot_low, noise budgeted term by term there.
+     - Rows ``eye_opening`` and ``noise`` in ``signoff/crossings.toml``; the budget in the design notes.
+   * - No bench simulated the extracted core, so every row could pass on the schematic alone (40 fF more
+       at S than estimated moves the ss_hot peak from 2.24 to about 2.19 GHz).
+     - serious
+     - The drawn core carries its layout in both whole-circuit configurations, so every bench runs its
+       extraction. Wiring outside the core keeps an estimate sized from the drawn pins.
+     - Every row, labelled extracted; ``signoff/core.toml`` for DRC and LVS.
+   * - Input coupling was undefined, and a DC-coupled bench could hide a wrong internal common mode.
+     - moderate
+     - The inputs are AC-coupled outside the IP, which the README and datasheet state. Every whole-circuit
+       bench feeds the input through series capacitors.
+     - Row ``headroom`` (PRE1's tail) and a recorded run with the common-mode divider 20% low.
+   * - signoff's corners tie resistance and capacitance, which move the boost against each other
+       (about 13.8 dB of boost and 2.8 dB of margin at ff cold with high resistance and low capacitance on
+       the first circuit).
+     - serious
+     - Both split cases are run outside CI from the kit's split files and recorded, with a pending row
+       starting 'tool:' where one misses.
+     - ``make crossings``, recorded in the crossing runs.
+   * - Ten mismatch samples cost 0.8 dB of margin at tt, which the edge corners could not absorb.
+     - serious
+     - Targets of 3.8 dB margin and 9.3 dB boost before mismatch. The reference core and its PMOS mirror
+       are sized for a 2.3% current sigma, because every loop current follows them.
+     - Rows ``boost_mismatch_ss_hot_low`` and ``gain_margin_mismatch_ff_cold_high``; ``make mismatch``
+       (50 samples at tt).
+   * - Loop-gain tracking and headroom pull against each other at ss_hot_low, where the first buffer's gm
+       grew as the 0.15 power of its current. Revision 3 also had the low-threshold NMOS binned from
+       0.35 um, where the kit bins it from 0.15 um.
+     - serious
+     - The buffer runs at 16 uA/um instead of 70, so its current moves its gm again, and its tail current
+       fell from 9 to 4.2 mA.
+     - Row ``headroom`` and ``peak_boost`` at ss_hot_low.
+   * - The 10 nF coupling droops 0.1% a nanosecond against a 1% settling band.
+     - moderate
+     - The step bench's coupling time constant is long against its record, and stimuli start at their
+       mean level.
+     - Rows ``settling_both``, ``settling_lf`` and ``settling_hf``.
+   * - The headroom row could not probe Vdsat on the extracted core, where devices are renumbered.
+     - moderate
+     - The bench reads each tail net's voltages and takes Vdsat from a schematic copy of that device,
+       biased at the same voltages in the same deck.
+     - Row ``headroom``.
+   * - The noise budget named ss_hot as its bound, but the first circuit measured 572 uV at ss_hot_low and
+       626 uV at ff_hot_low.
+     - moderate
+     - Noise budgeted at ff_hot_low, where it is highest.
+     - Row ``noise`` in both configurations.
