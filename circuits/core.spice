@@ -4,8 +4,4 @@ xtaplf l8p l8n sp sn tail_lf vss tap
 xtaphf l6p l6n sp sn tail_hf vss tap
 xdaclf tail_lf lf_code0 lf_code1 lf_code2 lf_code3 ib_lf vss tail_dac
 xdachf tail_hf hf_code0 hf_code1 hf_code2 hf_code3 ib_hf vss tail_dac
-
-* ESTIMATED WIRE LOADS
-Cwtlf tail_lf vss 10f
-Cwthf tail_hf vss 10f
 .ends core

@@ -1,0 +1,548 @@
+# SIZES
+# w is the width of one finger in um. nf counts the fingers of one pair side, of one tail_dac unit, of
+# one switch unit (leg k has 2^k units) or of the whole buffer tail. A resize is an edit of this block.
+set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.15 nf 16}
+set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.5  nf 2}
+set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5  nf 72}
+set size(tap_pair)     {model sky130_fd_pr__nfet_01v8 w 3.0  l 0.15 nf 8}
+set size(dac_diode)    {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.5  nf 2}
+set size(dac_unit)     {model sky130_fd_pr__nfet_01v8 w 4.32 l 0.5  nf 2}
+set size(dac_switch)   {model sky130_fd_pr__nfet_01v8 w 2.0  l 0.15 nf 1}
+set size(ib_cap)       {w 22.2 l 22.2}
+set size(supply_cap)   {w 31.5 l 31.5}
+
+set output build/layout/core.gds
+
+# RULES
+set level_step 0.6    ;# gate bar pitch
+set level_first 0.7   ;# diffusion edge to the first gate bar
+set ring_gap 0.6      ;# outermost wire to the guard ring centre line
+set island_gap 1.2    ;# end strip to end strip
+set slot_step 1.4     ;# channel pitch
+set slot_first 1.2    ;# guard ring to the first channel
+
+# The generators draw at the origin, so every device is drawn there and moved out to this offset.
+set origin 400.0
+
+# GEOMETRY
+proc um {value} {
+    format %.3fum [expr {round(($value) * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set o $::origin
+    box values [um [expr {min($x1, $x2) + $o}]] [um [expr {min($y1, $y2) + $o}]] \
+        [um [expr {max($x1, $x2) + $o}]] [um [expr {max($y1, $y2) + $o}]]
+    paint $layer
+}
+
+proc via1 {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {min($x1, $x2) + 0.03}] [expr {min($y1, $y2) + 0.03}] [expr {max($x1, $x2) - 0.03}] [expr {max($y1, $y2) - 0.03}]
+}
+
+proc via2 {x1 y1 x2 y2} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
+}
+
+proc via3 {x1 y1 x2 y2} {
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect via3 [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
+}
+
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $name c $layer
+    port make
+}
+
+proc gate_type {model} {
+    dict get {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt nfetlvt} $model
+}
+
+# Finger pitch of a multi-finger device, as the generator spaces it.
+proc pitch {l} {
+    set half [expr {ceil((max($l, 0.185) / 2 + 0.29) / 0.005 - 1e-6) * 0.005}]
+    expr {2 * $half - 0.29}
+}
+
+proc span {size fingers} {
+    set l [dict get $size l]
+    expr {$fingers > 1 ? $fingers * [pitch $l] : $l + 0.29}
+}
+
+# move what the generator just drew at the origin
+proc place {dx dy} {
+    box values -200um -200um 200um 200um
+    select area
+    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
+    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
+    select clear
+}
+
+# DEVICES
+# One row of fingers with shared diffusion, strip 0 at x0 and the channel centred on yc. gates names
+# each finger's gate net, or "-" for a dummy, which is tied at the gate to its outer strip. strips
+# names the nets of the nf + 1 source and drain strips. Pads and strips are recorded in ::row.
+proc island {x0 yc size gates strips {sides both}} {
+    global row
+    set model [dict get $size model]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} {error "$nf fingers need [expr {$nf + 1}] strips"}
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    if {$alternate && $sides ne "both"} {error "$model at l = $l alternates its gate contacts, so they can't all be on one side"}
+    set top [expr {$sides ne "bottom"}]
+    set bottom [expr {$sides ne "top"}]
+
+    set params [dict merge [sky130::${model}_defaults] \
+        [dict create w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]]
+    sky130::${model}_draw $params
+    box values -200um -200um 200um 200um
+    select area [gate_type $model]
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    set first [expr {$gx1 * 0.005 + $l / 2}]
+    set middle [expr {($gy1 + $gy2) * 0.0025}]
+    set step [expr {$nf > 1 ? [pitch $l] : $l + 0.29}]
+    if {$nf > 1 && abs(($gx2 - $gx1) * 0.005 - $l - ($nf - 1) * $step) > 0.002} {error "unexpected finger pitch for l = $l"}
+    place [expr {$x0 + $step / 2 - $first + $::origin}] [expr {$yc - $middle + $::origin}]
+
+    set pad [expr {$w / 2 + 0.275}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend row(strips) [list [lindex $strips $i] [expr {$x0 + $i * $step}] $w]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set net [lindex $gates $i]
+        set x [expr {$x0 + ($i + 0.5) * $step}]
+        set dirs {}
+        if {$alternate} {
+            lappend dirs [expr {$i % 2 ? 1 : -1}]
+        } else {
+            if {$top} {lappend dirs 1}
+            if {$bottom} {lappend dirs -1}
+        }
+        foreach dir $dirs {
+            lappend pads($net) [list $x [expr {$yc + $dir * $pad}] $dir]
+        }
+    }
+
+    # dummy ties
+    foreach {from to outer} [list 0 1 0 [expr {$nf - 1}] -1 $nf] {
+        set last -1
+        for {set i $from} {$i >= 0 && $i < $nf && [lindex $gates $i] eq "-"} {incr i $to} {set last $i}
+        if {$last < 0} continue
+        set sx [expr {$x0 + $outer * $step}]
+        set fx [expr {$x0 + ($last + 0.5) * $step}]
+        foreach item [expr {[info exists pads(-)] ? $pads(-) : {}}] {
+            lassign $item x y dir
+            if {abs($x - $fx) > 0.001} continue
+            rect m1 [expr {$sx - 0.115}] [expr {$y - 0.115}] $fx [expr {$y + 0.115}]
+            rect m1 [expr {$sx - 0.115}] [expr {$yc + $dir * ($w / 2 - 0.2)}] [expr {$sx + 0.115}] [expr {$y + $dir * 0.115}]
+        }
+    }
+    foreach net [array names pads] {
+        if {$net ne "-"} {lappend row(pads) {*}[lmap item $pads($net) {linsert $item 0 $net}]}
+    }
+    return [expr {$x0 + $nf * $step}]
+}
+
+# WIRING
+# m2 gate bar for one net on one side, with m1 stubs up from its pads; returns the bar's centre
+proc bar {net dir level {reach {}}} {
+    global row
+    set y [expr {$row(yc) + $dir * ($row(half) + $::level_first + $level * $::level_step)}]
+    set xs $reach
+    foreach item $row(pads) {
+        lassign $item name x py side
+        if {$name ne $net || $side != $dir} continue
+        rect m1 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $y
+        via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        lappend xs $x
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.19}]
+    return $y
+}
+
+# m2 strap across the strips of one net, y1 to y2
+proc strap {net y1 y2 {reach {}}} {
+    global row
+    set xs $reach
+    foreach item $row(strips) {
+        lassign $item name x
+        if {$name ne $net} continue
+        via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        lappend xs $x
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    rect m2 $x1 $y1 $x2 $y2
+    return [list $x1 $x2]
+}
+
+# vertical m3 channel wire, dropped onto the m2 bars and straps centred at each y of drops
+proc spine {x width y1 y2 drops} {
+    set h [expr {$width / 2}]
+    rect m3 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    foreach {d1 d2} $drops {
+        via2 [expr {$x - $h}] $d1 [expr {$x + $h}] $d2
+    }
+}
+
+proc ring {x1 y1 x2 y2} {
+    set o $::origin
+    box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
+        [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
+        rect mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b2 + 0.085}]
+    }
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
+        rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.4}] [expr {$a2 + 0.085}] [expr {$b2 - 0.4}]
+    }
+}
+
+# FINGER LISTS
+proc get {group key} {dict get $::size($group) $key}
+
+# BAAB units of two fingers round shared drains, a dummy finger at each end
+proc pair_lists {nf gate_a gate_b drain_a drain_b tail} {
+    if {$nf % 4} {error "a pair side needs a multiple of 4 fingers for its common centroid, not $nf"}
+    set gates {-}
+    set strips [list $tail $tail]
+    for {set u 0} {$u < $nf} {incr u} {
+        set a [expr {($u % 4) == 1 || ($u % 4) == 2}]
+        lappend gates {*}[lrepeat 2 [expr {$a ? $gate_a : $gate_b}]]
+        lappend strips [expr {$a ? $drain_a : $drain_b}] $tail
+    }
+    lappend gates -
+    lappend strips $tail
+    list $gates $strips
+}
+
+# mirror fingers between vss strips, drains on every other strip, dummy fingers at the ends
+proc mirror_lists {nf gate drain} {
+    if {$nf % 2} {error "a mirror island needs an even finger count, not $nf"}
+    set gates [list - {*}[lrepeat $nf $gate] -]
+    set strips {vss vss}
+    for {set i 0} {$i < $nf / 2} {incr i} {lappend strips $drain vss}
+    lappend strips vss
+    list $gates $strips
+}
+
+# tail_dac half: units named by leg number, "d" for a dummy unit, which must lead
+proc dac_lists {slots nf ib legs} {
+    if {$nf % 2} {error "a tail_dac unit needs an even finger count, not $nf"}
+    set gates {-}
+    set strips {vss vss}
+    foreach slot $slots {
+        lappend gates {*}[lrepeat $nf [expr {$slot eq "d" ? "-" : $ib}]]
+        for {set i 0} {$i < $nf / 2} {incr i} {
+            lappend strips [expr {$slot eq "d" ? "vss" : [lindex $legs $slot]}] vss
+        }
+    }
+    lappend gates -
+    lappend strips vss
+    list $gates $strips
+}
+
+proc ext {levels} {
+    expr {$levels ? $::level_first + ($levels - 1) * $::level_step + 0.19 : 0.5}
+}
+
+proc new_row {yc half} {
+    global row
+    array unset row
+    set row(yc) $yc
+    set row(half) $half
+    set row(strips) {}
+    set row(pads) {}
+}
+
+proc strip_xs {net} {
+    lmap item $::row(strips) {lassign $item name x; if {$name ne $net} continue; set x}
+}
+
+# three equal straps across the common strip height, top to bottom
+proc straps {yc half count} {
+    set height [expr {(2 * $half - ($count - 1) * 0.4) / $count}]
+    set found {}
+    for {set i 0} {$i < $count} {incr i} {
+        set top [expr {$yc + $half - $i * ($height + 0.4)}]
+        lappend found [list [expr {$top - $height}] $top]
+    }
+    return $found
+}
+
+# FLOORPLAN
+load core
+snap internal
+drc off
+
+set pair_nf [get buffer_pair nf]
+set tap_nf [get tap_pair nf]
+set unit_nf [get dac_unit nf]
+set tail_nf [get buffer_tail nf]
+if {$tail_nf % 4} {error "the buffer tail is split in two halves of even finger count, so nf must be a multiple of 4"}
+if {[get dac_switch nf] != 1} {error "each tail_dac switch unit is one finger"}
+set left_slots {d 3 2 3 1 3 2 3}
+set right_slots {3 2 3 1 3 2 3 0}
+
+set pair_span [span $size(buffer_pair) [expr {2 * $pair_nf + 2}]]
+set tap_span [span $size(tap_pair) [expr {2 * $tap_nf + 2}]]
+set half_span [span $size(dac_unit) [expr {8 * $unit_nf + 2}]]
+set dac_span [expr {2 * $half_span + [span $size(dac_diode) [expr {[get dac_diode nf] + 2}]] + 2 * $island_gap}]
+set tail_span [span $size(buffer_tail) [expr {$tail_nf / 2 + 2}]]
+set mirror_span [expr {2 * $tail_span + [span $size(buffer_diode) [expr {[get buffer_diode nf] + 2}]] + 2 * $island_gap}]
+set dac_between 3.0
+set content [tcl::mathfunc::max $pair_span $mirror_span [expr {2 * $dac_span + $dac_between}]]
+
+set left 0.0
+set right [expr {$content + 2.0}]
+proc centred {span} {expr {$::left + 1.0 + ($::content - $span) / 2}}
+proc slot {side k} {
+    expr {$side eq "left" ? $::left - $::slot_first - $k * $::slot_step : $::right + $::slot_first + $k * $::slot_step}
+}
+set edge_left [expr {[slot left 5] - 0.9}]
+set edge_right [expr {[slot right 4] - 0.9 + 1.8}]
+set spine_width 0.8
+set half_spine [expr {$spine_width / 2}]
+
+set tail_w [get buffer_tail w]
+set bdiode_w [get buffer_diode w]
+set pair_w [get buffer_pair w]
+set tap_w [get tap_pair w]
+set unit_w [get dac_unit w]
+set ddiode_w [get dac_diode w]
+set switch_w [get dac_switch w]
+
+set ring_y0 0.0
+set mirror_yc [expr {$ring_y0 + $ring_gap + [ext 0] + max($tail_w, $bdiode_w) / 2}]
+set ring_y1 [expr {$mirror_yc + max($tail_w, $bdiode_w) / 2 + [ext 1] + $ring_gap}]
+set pair_yc [expr {$ring_y1 + $ring_gap + [ext 2] + $pair_w / 2}]
+set ring_y2 [expr {$pair_yc + $pair_w / 2 + [ext 2] + $ring_gap}]
+set tap_yc [expr {$ring_y2 + $ring_gap + [ext 4] + $tap_w / 2}]
+set ring_y3 [expr {$tap_yc + $tap_w / 2 + [ext 4] + $ring_gap}]
+set switch_yc [expr {$ring_y3 + $ring_gap + [ext 4] + $switch_w / 2}]
+set unit_yc [expr {$switch_yc + $switch_w / 2 + 3.0 + max($unit_w, $ddiode_w) / 2}]
+set ring_y4 [expr {$unit_yc + max($unit_w, $ddiode_w) / 2 + [ext 1] + $ring_gap}]
+
+# BUFFER TAIL MIRROR
+new_row $mirror_yc [expr {max($tail_w, $bdiode_w) / 2}]
+set x [centred $mirror_span]
+lassign [mirror_lists [expr {$tail_nf / 2}] ib_buf tail] gates strips
+set x [island $x $mirror_yc $size(buffer_tail) $gates $strips top]
+lassign [mirror_lists [get buffer_diode nf] ib_buf ib_buf] diode_gates diode_strips
+set x [island [expr {$x + $island_gap}] $mirror_yc $size(buffer_diode) $diode_gates $diode_strips top]
+island [expr {$x + $island_gap}] $mirror_yc $size(buffer_tail) $gates $strips top
+
+set ib_slot [slot left 5]
+lassign [straps $mirror_yc [expr {min($tail_w, $bdiode_w) / 2 - 0.15}] 3] mirror_tail mirror_ib mirror_vss
+lassign [strap tail {*}$mirror_tail] x1 x2
+via2 $x1 {*}[lindex $mirror_tail 0] $x2 [lindex $mirror_tail 1]
+strap ib_buf {*}$mirror_ib [expr {$ib_slot - $half_spine}]
+strap vss {*}$mirror_vss [list $left $right]
+foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $mirror_vss 0] [expr {$x + 0.16}] [lindex $mirror_vss 1]}
+set mirror_bar [bar ib_buf 1 0 [expr {$ib_slot - $half_spine}]]
+
+# BUFFER PAIR
+new_row $pair_yc [expr {$pair_w / 2}]
+set x [centred $pair_span]
+island $x $pair_yc $size(buffer_pair) {*}[pair_lists $pair_nf bp bn l0n l0p tail]
+set pair_x1 $x
+set pair_x2 [expr {$x + $pair_span}]
+lassign [straps $pair_yc [expr {$pair_w / 2 - 0.15}] 3] pair_a pair_b pair_tail
+foreach net {l0n l0p tail} band [list $pair_a $pair_b $pair_tail] {
+    lassign [strap $net {*}$band] x1 x2
+    via2 $x1 [lindex $band 0] $x2 [lindex $band 1]
+    if {$net ne "tail"} {
+        via3 $x1 [lindex $band 0] $x2 [lindex $band 1]
+        rect m4 $x1 [lindex $band 0] $edge_right [lindex $band 1]
+        pin $net m4 [expr {$edge_right - 0.3}] [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
+    }
+}
+foreach net {bp bn} level {0 1} {
+    set x [slot left $level]
+    set top [bar $net 1 $level [expr {$x - $half_spine}]]
+    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
+    spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
+        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
+    pin $net m3 $x $pair_yc
+}
+
+# tail risers, pair to mirror
+set risers 4
+set riser_w [expr {min(2.0, ($pair_x2 - $pair_x1) / $risers - 0.6)}]
+for {set i 0} {$i < $risers} {incr i} {
+    set x [expr {$pair_x1 + ($i + 0.5) * ($pair_x2 - $pair_x1) / $risers}]
+    rect m3 [expr {$x - $riser_w / 2}] [lindex $mirror_tail 0] [expr {$x + $riser_w / 2}] [lindex $pair_tail 1]
+}
+
+# TAPS
+new_row $tap_yc [expr {$tap_w / 2}]
+set dac_x(lf) [centred [expr {2 * $dac_span + $dac_between}]]
+set dac_x(hf) [expr {$dac_x(lf) + $dac_span + $dac_between}]
+foreach dac {lf hf} gate_p {l8p l6p} gate_n {l8n l6n} {
+    island [expr {$dac_x($dac) + ($dac_span - $tap_span) / 2}] $tap_yc $size(tap_pair) \
+        {*}[pair_lists $tap_nf $gate_p $gate_n sp sn tail_$dac]
+}
+lassign [straps $tap_yc [expr {$tap_w / 2 - 0.15}] 3] tap_tail tap_a tap_b
+foreach dac {lf hf} {
+    set tap_range($dac) [strap tail_$dac {*}$tap_tail]
+    via2 [lindex $tap_range($dac) 0] [lindex $tap_tail 0] [lindex $tap_range($dac) 1] [lindex $tap_tail 1]
+}
+foreach net {sp sn} band [list $tap_a $tap_b] {
+    lassign [strap $net {*}$band] x1 x2
+    via2 $x1 [lindex $band 0] $x2 [lindex $band 1]
+    via3 $x1 [lindex $band 0] $x2 [lindex $band 1]
+    rect m4 $edge_left [lindex $band 0] $x2 [lindex $band 1]
+    pin $net m4 [expr {$edge_left + 0.3}] [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
+}
+foreach net {l8p l8n l6p l6n} level {0 1 2 3} {
+    set x [slot right $level]
+    set top [bar $net 1 $level [expr {$x + $half_spine}]]
+    set bottom [bar $net -1 $level [expr {$x + $half_spine}]]
+    spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
+        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
+    pin $net m3 $x $tap_yc
+}
+
+# TAIL DACS
+proc leg_y {k} {
+    expr {$::unit_yc - max($::unit_w, $::ddiode_w) / 2 - 0.6 - $k * 0.6}
+}
+
+# Units mirror about the diode, leg 0 facing the dummy unit. Each unit's switch sits below its leg strip.
+new_row $unit_yc [expr {max($unit_w, $ddiode_w) / 2}]
+set unit_step [pitch [get dac_unit l]]
+set unit_bottom [expr {$unit_yc - $unit_w / 2 + 0.2}]
+set switch_top [expr {$switch_yc + $switch_w / 2 - 0.2}]
+foreach dac {lf hf} {
+    set legs [lmap k {0 1 2 3} {set name ${dac}_leg$k}]
+    array unset leg_xs
+    set x $dac_x($dac)
+    foreach slots [list $left_slots - $right_slots] {
+        if {$slots eq "-"} {
+            lassign [mirror_lists [get dac_diode nf] ib_$dac ib_$dac] gates strips
+            set x [expr {[island $x $unit_yc $size(dac_diode) $gates $strips top] + $island_gap}]
+            continue
+        }
+        lassign [dac_lists $slots $unit_nf ib_$dac $legs] gates strips
+        island $x $unit_yc $size(dac_unit) $gates $strips top
+        foreach slot $slots k [lsearch -all $slots *] {
+            if {$slot eq "d"} continue
+            set first [expr {$x + (2 + $k * $unit_nf) * $unit_step}]
+            for {set i 0} {$i < $unit_nf / 2} {incr i} {
+                lappend leg_xs($slot) [expr {$first + 2 * $i * $unit_step}]
+            }
+            island $first $switch_yc $size(dac_switch) [list ${dac}_code$slot] [list [lindex $legs $slot] tail_$dac] bottom
+            rect m1 [expr {$first - 0.115}] $switch_top [expr {$first + 0.115}] [leg_y $slot]
+        }
+        set x [expr {$x + $half_span + $island_gap}]
+    }
+
+    # leg bars under the units
+    foreach k {0 1 2 3} {
+        set y [leg_y $k]
+        foreach leg $leg_xs($k) {
+            rect m1 [expr {$leg - 0.115}] $y [expr {$leg + 0.115}] $unit_bottom
+            via1 [expr {$leg - 0.16}] [expr {$y - 0.16}] [expr {$leg + 0.16}] [expr {$y + 0.16}]
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$leg_xs($k)] - 0.16}] [expr {$y - 0.19}] \
+            [expr {[tcl::mathfunc::max {*}$leg_xs($k)] + 0.16}] [expr {$y + 0.19}]
+    }
+}
+
+lassign [straps $unit_yc [expr {min($unit_w, $ddiode_w) / 2 - 0.15}] 2] unit_ib unit_vss
+strap vss {*}$unit_vss [list $left $right]
+foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $unit_vss 0] [expr {$x + 0.16}] [lindex $unit_vss 1]}
+set switch_band [list [expr {$switch_yc - $switch_w / 2 + 0.15}] [expr {$switch_yc + $switch_w / 2 - 0.15}]]
+foreach dac {lf hf} side {left right} sign {-1 1} {
+    set x [slot $side 0]
+    strap ib_$dac {*}$unit_ib [expr {$x + $sign * $half_spine}]
+    set row(yc) $unit_yc
+    set row(half) [expr {max($unit_w, $ddiode_w) / 2}]
+    set top [bar ib_$dac 1 0 [expr {$x + $sign * $half_spine}]]
+    spine $x $spine_width [expr {[lindex $unit_ib 0] - 0.1}] [expr {$top + 0.3}] \
+        [list {*}$unit_ib [expr {$top - 0.19}] [expr {$top + 0.19}]]
+    pin ib_$dac m3 $x $unit_yc
+
+    set row(yc) $switch_yc
+    set row(half) [expr {$switch_w / 2}]
+    foreach k {0 1 2 3} {
+        set x [slot $side [expr {$k + 1}]]
+        set y [bar ${dac}_code$k -1 $k [expr {$x + $sign * $half_spine}]]
+        spine $x $spine_width [expr {$y - 0.6}] [expr {$y + 0.6}] [list [expr {$y - 0.19}] [expr {$y + 0.19}]]
+        pin ${dac}_code$k m3 $x $y
+    }
+
+    lassign [strap tail_$dac {*}$switch_band] x1 x2
+    via2 $x1 [lindex $switch_band 0] $x2 [lindex $switch_band 1]
+    lassign $tap_range($dac) x1 x2
+    foreach part {0.3 0.7} {
+        set x [expr {$x1 + $part * ($x2 - $x1)}]
+        rect m3 [expr {$x - 0.75}] [lindex $tap_tail 0] [expr {$x + 0.75}] [lindex $switch_band 1]
+    }
+}
+
+# GUARD RINGS
+foreach {y1 y2} [list $ring_y0 $ring_y1 $ring_y1 $ring_y2 $ring_y2 $ring_y3 $ring_y3 $ring_y4] {
+    ring $left $y1 $right $y2
+}
+pin vss m1 [expr {$left + 1.0}] $ring_y0
+
+# CAPACITORS
+proc mim {name x y} {
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $::size($name)]
+    box values -200um -200um 200um 200um
+    select area m3
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    select area mimcap
+    lassign [select bbox] c1 d1 c2 d2
+    select clear
+    set dx [expr {$x - $x1 * 0.005}]
+    set dy [expr {$y - $y1 * 0.005}]
+    place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
+    list [expr {$x2 * 0.005 + $dx}] [expr {$c1 * 0.005 + $dx}] [expr {$d1 * 0.005 + $dy}] [expr {$c2 * 0.005 + $dx}] [expr {$d2 * 0.005 + $dy}]
+}
+
+set mim_y [expr {$ring_y4 + 2.5}]
+lassign [mim ib_cap $left $mim_y] ib_plate c1 d1 c2 d2
+set ib_y [expr {($d1 + $d2) / 2}]
+rect m4 [expr {$ib_slot - $half_spine}] [expr {$ib_y - 0.5}] [expr {$c1 + 1.5}] [expr {$ib_y + 0.5}]
+via3 [expr {$ib_slot - $half_spine}] [expr {$ib_y - 0.5}] [expr {$ib_slot + $half_spine}] [expr {$ib_y + 0.5}]
+spine $ib_slot $spine_width [expr {[lindex $mirror_ib 0] - 0.1}] [expr {$ib_y + 0.5}] \
+    [list {*}$mirror_ib [expr {$mirror_bar - 0.19}] [expr {$mirror_bar + 0.19}]]
+pin ib_buf m3 $ib_slot $mirror_yc
+
+lassign [mim supply_cap [expr {$ib_plate + 3.0}] $mim_y] supply_plate c1 d1 c2 d2
+pin vdd m4 [expr {($c1 + $c2) / 2}] [expr {($d1 + $d2) / 2}]
+
+# bottom plates to the top guard ring
+foreach plate [list $ib_plate $supply_plate] {
+    set x1 [expr {$plate - 1.5}]
+    set x2 [expr {$plate - 0.2}]
+    rect m3 $x1 [expr {$ring_y4 - 0.2}] $x2 [expr {$mim_y + 0.5}]
+    via1 $x1 [expr {$ring_y4 - 0.2}] $x2 [expr {$ring_y4 + 0.2}]
+    via2 $x1 [expr {$ring_y4 - 0.2}] $x2 [expr {$ring_y4 + 0.2}]
+}
+
+# OUTPUT
+property FIXED_BBOX {}
+box values -2000um -2000um 2000um 2000um
+select area
+move w [um $origin]
+move s [um $origin]
+select clear
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
