@@ -7,20 +7,39 @@ JOBS ?= $(shell nproc)
 
 GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc
 
-.PHONY: all setup build test signoff sim clean
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT := build/layout/core.gds
+
+.PHONY: all setup build layout plot test signoff sim clean
 
 all: build test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 
-build: $(GENERATED)
+build: $(GENERATED) $(LAYOUT)
 
 benches/channel.spice: model/channel.py
 	$(PYTHON) -m model.channel
 
 benches/prbs7_5g.inc benches/prbs7_6g.inc &: benches/gen_stimulus.py measure/prbs.py
 	$(PYTHON) benches/gen_stimulus.py
+
+layout: $(LAYOUT)
+
+# Magic reports a script error and still exits 0, so the GDS itself is the check.
+$(LAYOUT): layout/core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$(dir $@)magic.log 2>&1 \
+		&& test -s $@ || { tail -5 $(dir $@)magic.log; echo "layout: no $@, see $(dir $@)magic.log" >&2; exit 1; }
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT) $@
 
 test: build
 	$(PYTHON) -m pytest -q tests
