@@ -1,9 +1,10 @@
 # SIZES
 # w is the width of one finger in um. nf counts the fingers of one pair side, of one tail_dac unit, of
-# one switch unit (leg k has 2^k units) or of the whole buffer tail. A resize is an edit of this block.
+# one switch unit (leg k has 2^k units) or of the whole buffer tail, which is folded into rows.
+# A resize is an edit of this block.
 set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.15 nf 16}
 set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.5  nf 2}
-set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5  nf 72}
+set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5  nf 72 rows 1}
 set size(tap_pair)     {model sky130_fd_pr__nfet_01v8 w 3.0  l 0.15 nf 8}
 set size(dac_diode)    {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.5  nf 2}
 set size(dac_unit)     {model sky130_fd_pr__nfet_01v8 w 4.32 l 0.5  nf 2}
@@ -291,7 +292,8 @@ set pair_nf [get buffer_pair nf]
 set tap_nf [get tap_pair nf]
 set unit_nf [get dac_unit nf]
 set tail_nf [get buffer_tail nf]
-if {$tail_nf % 4} {error "the buffer tail is split in two halves of even finger count, so nf must be a multiple of 4"}
+set tail_rows [get buffer_tail rows]
+if {$tail_nf % 2} {error "the buffer tail shares its drains between finger pairs, so nf must be even"}
 if {[get dac_switch nf] != 1} {error "each tail_dac switch unit is one finger"}
 set left_slots {d 3 2 3 1 3 2 3}
 set right_slots {3 2 3 1 3 2 3 0}
@@ -300,8 +302,18 @@ set pair_span [span $size(buffer_pair) [expr {2 * $pair_nf + 2}]]
 set tap_span [span $size(tap_pair) [expr {2 * $tap_nf + 2}]]
 set half_span [span $size(dac_unit) [expr {8 * $unit_nf + 2}]]
 set dac_span [expr {2 * $half_span + [span $size(dac_diode) [expr {[get dac_diode nf] + 2}]] + 2 * $island_gap}]
-set tail_span [span $size(buffer_tail) [expr {$tail_nf / 2 + 2}]]
-set mirror_span [expr {2 * $tail_span + [span $size(buffer_diode) [expr {[get buffer_diode nf] + 2}]] + 2 * $island_gap}]
+# tail finger pairs spread over two islands a row, the diode between the two in the middle row
+set tail_fingers {}
+set pairs [expr {$tail_nf / 2}]
+for {set i 0} {$i < 2 * $tail_rows} {incr i} {
+    lappend tail_fingers [expr {2 * ($pairs / (2 * $tail_rows) + ($i < $pairs % (2 * $tail_rows)))}]
+}
+set diode_row [expr {$tail_rows / 2}]
+set bdiode_span [span $size(buffer_diode) [expr {[get buffer_diode nf] + 2}]]
+set mirror_span 0
+foreach {a b} $tail_fingers {
+    set mirror_span [expr {max($mirror_span, $bdiode_span + 2 * $island_gap + 2 * [span $size(buffer_tail) [expr {max($a, $b) + 2}]])}]
+}
 set dac_between 3.0
 set content [tcl::mathfunc::max $pair_span $mirror_span [expr {2 * $dac_span + $dac_between}]]
 
@@ -324,9 +336,14 @@ set unit_w [get dac_unit w]
 set ddiode_w [get dac_diode w]
 set switch_w [get dac_switch w]
 
+set mirror_half [expr {max($tail_w, $bdiode_w) / 2}]
+set mirror_rings 0.0
+for {set r 0} {$r < $tail_rows} {incr r} {
+    lappend mirror_ycs [expr {[lindex $mirror_rings end] + $ring_gap + [ext 0] + $mirror_half}]
+    lappend mirror_rings [expr {[lindex $mirror_ycs end] + $mirror_half + [ext 1] + $ring_gap}]
+}
 set ring_y0 0.0
-set mirror_yc [expr {$ring_y0 + $ring_gap + [ext 0] + max($tail_w, $bdiode_w) / 2}]
-set ring_y1 [expr {$mirror_yc + max($tail_w, $bdiode_w) / 2 + [ext 1] + $ring_gap}]
+set ring_y1 [lindex $mirror_rings end]
 set pair_yc [expr {$ring_y1 + $ring_gap + [ext 2] + $pair_w / 2}]
 set ring_y2 [expr {$pair_yc + $pair_w / 2 + [ext 2] + $ring_gap}]
 set tap_yc [expr {$ring_y2 + $ring_gap + [ext 4] + $tap_w / 2}]
@@ -336,22 +353,34 @@ set unit_yc [expr {$switch_yc + $switch_w / 2 + 3.0 + max($unit_w, $ddiode_w) / 
 set ring_y4 [expr {$unit_yc + max($unit_w, $ddiode_w) / 2 + [ext 1] + $ring_gap}]
 
 # BUFFER TAIL MIRROR
-new_row $mirror_yc [expr {max($tail_w, $bdiode_w) / 2}]
-set x [centred $mirror_span]
-lassign [mirror_lists [expr {$tail_nf / 2}] ib_buf tail] gates strips
-set x [island $x $mirror_yc $size(buffer_tail) $gates $strips top]
-lassign [mirror_lists [get buffer_diode nf] ib_buf ib_buf] diode_gates diode_strips
-set x [island [expr {$x + $island_gap}] $mirror_yc $size(buffer_diode) $diode_gates $diode_strips top]
-island [expr {$x + $island_gap}] $mirror_yc $size(buffer_tail) $gates $strips top
-
 set ib_slot [slot left 5]
-lassign [straps $mirror_yc [expr {min($tail_w, $bdiode_w) / 2 - 0.15}] 3] mirror_tail mirror_ib mirror_vss
-lassign [strap tail {*}$mirror_tail] x1 x2
-via2 $x1 {*}[lindex $mirror_tail 0] $x2 [lindex $mirror_tail 1]
-strap ib_buf {*}$mirror_ib [expr {$ib_slot - $half_spine}]
-strap vss {*}$mirror_vss [list $left $right]
-foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $mirror_vss 0] [expr {$x + 0.16}] [lindex $mirror_vss 1]}
-set mirror_bar [bar ib_buf 1 0 [expr {$ib_slot - $half_spine}]]
+set centre [expr {$left + 1.0 + $content / 2}]
+set ib_drops {}
+foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *] {
+    new_row $mirror_yc $mirror_half
+    lassign [mirror_lists $a ib_buf tail] gates strips
+    island [expr {$centre - $bdiode_span / 2 - $island_gap - [span $size(buffer_tail) [expr {$a + 2}]]}] \
+        $mirror_yc $size(buffer_tail) $gates $strips top
+    lassign [mirror_lists $b ib_buf tail] gates strips
+    island [expr {$centre + $bdiode_span / 2 + $island_gap}] $mirror_yc $size(buffer_tail) $gates $strips top
+    if {$r == $diode_row} {
+        lassign [mirror_lists [get buffer_diode nf] ib_buf ib_buf] gates strips
+        island [expr {$centre - $bdiode_span / 2}] $mirror_yc $size(buffer_diode) $gates $strips top
+    }
+
+    lassign [straps $mirror_yc [expr {min($tail_w, $bdiode_w) / 2 - 0.15}] 3] mirror_tail mirror_ib mirror_vss
+    if {$r == 0} {set bottom_tail $mirror_tail}
+    lassign [strap tail {*}$mirror_tail] x1 x2
+    via2 $x1 [lindex $mirror_tail 0] $x2 [lindex $mirror_tail 1]
+    if {$r == $diode_row} {
+        strap ib_buf {*}$mirror_ib [expr {$ib_slot - $half_spine}]
+        lappend ib_drops {*}$mirror_ib
+    }
+    strap vss {*}$mirror_vss [list $left $right]
+    foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $mirror_vss 0] [expr {$x + 0.16}] [lindex $mirror_vss 1]}
+    set y [bar ib_buf 1 0 [expr {$ib_slot - $half_spine}]]
+    lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]
+}
 
 # BUFFER PAIR
 new_row $pair_yc [expr {$pair_w / 2}]
@@ -383,7 +412,7 @@ set risers 4
 set riser_w [expr {min(2.0, ($pair_x2 - $pair_x1) / $risers - 0.6)}]
 for {set i 0} {$i < $risers} {incr i} {
     set x [expr {$pair_x1 + ($i + 0.5) * ($pair_x2 - $pair_x1) / $risers}]
-    rect m3 [expr {$x - $riser_w / 2}] [lindex $mirror_tail 0] [expr {$x + $riser_w / 2}] [lindex $pair_tail 1]
+    rect m3 [expr {$x - $riser_w / 2}] [lindex $bottom_tail 0] [expr {$x + $riser_w / 2}] [lindex $pair_tail 1]
 }
 
 # TAPS
@@ -494,7 +523,9 @@ foreach dac {lf hf} side {left right} sign {-1 1} {
 }
 
 # GUARD RINGS
-foreach {y1 y2} [list $ring_y0 $ring_y1 $ring_y1 $ring_y2 $ring_y2 $ring_y3 $ring_y3 $ring_y4] {
+set ring_pairs {}
+foreach y1 [lrange $mirror_rings 0 end-1] y2 [lrange $mirror_rings 1 end] {lappend ring_pairs $y1 $y2}
+foreach {y1 y2} [list {*}$ring_pairs $ring_y1 $ring_y2 $ring_y2 $ring_y3 $ring_y3 $ring_y4] {
     ring $left $y1 $right $y2
 }
 pin vss m1 [expr {$left + 1.0}] $ring_y0
@@ -520,9 +551,8 @@ lassign [mim ib_cap $left $mim_y] ib_plate c1 d1 c2 d2
 set ib_y [expr {($d1 + $d2) / 2}]
 rect m4 [expr {$ib_slot - $half_spine}] [expr {$ib_y - 0.5}] [expr {$c1 + 1.5}] [expr {$ib_y + 0.5}]
 via3 [expr {$ib_slot - $half_spine}] [expr {$ib_y - 0.5}] [expr {$ib_slot + $half_spine}] [expr {$ib_y + 0.5}]
-spine $ib_slot $spine_width [expr {[lindex $mirror_ib 0] - 0.1}] [expr {$ib_y + 0.5}] \
-    [list {*}$mirror_ib [expr {$mirror_bar - 0.19}] [expr {$mirror_bar + 0.19}]]
-pin ib_buf m3 $ib_slot $mirror_yc
+spine $ib_slot $spine_width [expr {[tcl::mathfunc::min {*}$ib_drops] - 0.1}] [expr {$ib_y + 0.5}] $ib_drops
+pin ib_buf m3 $ib_slot [lindex $mirror_ycs $diode_row]
 
 lassign [mim supply_cap [expr {$ib_plate + 3.0}] $mim_y] supply_plate c1 d1 c2 d2
 pin vdd m4 [expr {($c1 + $c2) / 2}] [expr {($d1 + $d2) / 2}]
