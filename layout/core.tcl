@@ -24,6 +24,7 @@ set slot_first 1.2    ;# guard ring to the first channel
 
 # The generators draw at the origin, so every device is drawn there and moved out to this offset.
 set origin 400.0
+set grid 0.005        ;# internal unit after snap internal
 
 # GEOMETRY
 proc um {value} {
@@ -108,10 +109,10 @@ proc island {x0 yc size gates strips {sides both}} {
     select area [gate_type $model]
     lassign [select bbox] gx1 gy1 gx2 gy2
     select clear
-    set first [expr {$gx1 * 0.005 + $l / 2}]
-    set middle [expr {($gy1 + $gy2) * 0.0025}]
+    set first [expr {$gx1 * $::grid + $l / 2}]
+    set middle [expr {($gy1 + $gy2) * $::grid / 2}]
     set step [expr {$nf > 1 ? [pitch $l] : $l + 0.29}]
-    if {$nf > 1 && abs(($gx2 - $gx1) * 0.005 - $l - ($nf - 1) * $step) > 0.002} {error "unexpected finger pitch for l = $l"}
+    if {$nf > 1 && abs(($gx2 - $gx1) * $::grid - $l - ($nf - 1) * $step) > 0.002} {error "unexpected finger pitch for l = $l"}
     place [expr {$x0 + $step / 2 - $first + $::origin}] [expr {$yc - $middle + $::origin}]
 
     set pad [expr {$w / 2 + 0.275}]
@@ -140,6 +141,8 @@ proc island {x0 yc size gates strips {sides both}} {
         if {$last < 0} continue
         set sx [expr {$x0 + $outer * $step}]
         set fx [expr {$x0 + ($last + 0.5) * $step}]
+        set tied [lsort -unique [lrange $strips [expr {min($outer, $last)}] [expr {max($outer, $last + 1)}]]]
+        if {[llength $tied] != 1} {error "dummy fingers must sit between strips of one net, not $tied"}
         foreach item [expr {[info exists pads(-)] ? $pads(-) : {}}] {
             lassign $item x y dir
             if {abs($x - $fx) > 0.001} continue
@@ -244,6 +247,7 @@ proc dac_lists {slots nf ib legs} {
     if {$nf % 2} {error "a tail_dac unit needs an even finger count, not $nf"}
     set gates {-}
     set strips {vss vss}
+    if {[lsearch [lrange $slots 1 end] d] >= 0} {error "a dummy unit must lead its half, since only end fingers are tied"}
     foreach slot $slots {
         lappend gates {*}[lrepeat $nf [expr {$slot eq "d" ? "-" : $ib}]]
         for {set i 0} {$i < $nf / 2} {incr i} {
@@ -268,13 +272,10 @@ proc new_row {yc half} {
     set row(pads) {}
 }
 
-proc strip_xs {net} {
-    lmap item $::row(strips) {lassign $item name x; if {$name ne $net} continue; set x}
-}
-
-# three equal straps across the common strip height, top to bottom
+# equal straps across the common strip height, top to bottom
 proc straps {yc half count} {
     set height [expr {(2 * $half - ($count - 1) * 0.4) / $count}]
+    if {$height < 0.42} {error "strips [expr {2 * $half}] um long are too short for $count straps"}
     set found {}
     for {set i 0} {$i < $count} {incr i} {
         set top [expr {$yc + $half - $i * ($height + 0.4)}]
@@ -324,7 +325,7 @@ proc slot {side k} {
     expr {$side eq "left" ? $::left - $::slot_first - $k * $::slot_step : $::right + $::slot_first + $k * $::slot_step}
 }
 set edge_left [expr {[slot left 5] - 0.9}]
-set edge_right [expr {[slot right 4] - 0.9 + 1.8}]
+set edge_right [expr {[slot right 4] + 0.9}]
 set spine_width 0.8
 set half_spine [expr {$spine_width / 2}]
 
@@ -540,10 +541,11 @@ proc mim {name x y} {
     select area mimcap
     lassign [select bbox] c1 d1 c2 d2
     select clear
-    set dx [expr {$x - $x1 * 0.005}]
-    set dy [expr {$y - $y1 * 0.005}]
+    set g $::grid
+    set dx [expr {$x - $x1 * $g}]
+    set dy [expr {$y - $y1 * $g}]
     place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
-    list [expr {$x2 * 0.005 + $dx}] [expr {$c1 * 0.005 + $dx}] [expr {$d1 * 0.005 + $dy}] [expr {$c2 * 0.005 + $dx}] [expr {$d2 * 0.005 + $dy}]
+    list [expr {$x2 * $g + $dx}] [expr {$c1 * $g + $dx}] [expr {$d1 * $g + $dy}] [expr {$c2 * $g + $dx}] [expr {$d2 * $g + $dy}]
 }
 
 set mim_y [expr {$ring_y4 + 2.5}]
