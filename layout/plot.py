@@ -6,6 +6,7 @@ import klayout.lay as lay
 
 # Only the layers that show the devices and their wiring are drawn; implants and markers would hide them.
 SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (65, 44)}
+LABELS = 5
 WIDTH, HEIGHT = 1100, 1000
 
 
@@ -21,8 +22,11 @@ def main(gds, png):
         view.load_layer_props(colours)
     layout = view.cellview(index).layout()
     for layer in view.each_layer():
-        info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
-        layer.visible = bool(info) and (info.layer, info.datatype) in SHOWN or bool(info) and info.datatype == 5
+        if layer.layer_index() < 0:
+            layer.visible = False
+            continue
+        info = layout.get_info(layer.layer_index())
+        layer.visible = (info.layer, info.datatype) in SHOWN or info.datatype == LABELS
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)

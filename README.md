@@ -19,7 +19,9 @@ pins. Circuits are hand-written SPICE on sky130A.
 ## Results
 
 Figures come from one whole sign-off run (`signoff run signoff/mamdle.toml`) on the schematic netlists with
-estimated wire loads. No layout is drawn yet, so nothing here is extracted. Corners: tt (1.8 V, 27 C),
+estimated wire loads, made before the core was drawn. Every bench now simulates the extracted core instead,
+and that whole run has not been repeated yet. The ac and loop figures at tt after extraction are compared
+with these in Core layout, under Extracted against schematic. Corners: tt (1.8 V, 27 C),
 ss_cold (1.71 V, -20 C, res and cap high), ss_hot (1.71 V, 85 C, high), ff_cold (1.89 V, -20 C, low).
 Mismatch rows take 10 fixed-seed samples at tt.
 
@@ -49,7 +51,8 @@ Mismatch rows take 10 fixed-seed samples at tt.
 
 The tap ratio printed by the loop bench (|a_HF| over |a_LF| at their own -180 degree points) is 0.94 at tt,
 0.84 at ss_cold, 0.86 at ss_hot and 1.07 at ff_cold. The planted start-up fault (`startup_dead`) is caught
-by the startup row. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+by the startup row, and the planted layout fault (`dac_leg_open`) by LVS of the drawn core. What is not met
+or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -67,14 +70,20 @@ specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
 ngspice 45, the sky130A kit under `PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
 
+The core (buffer, taps and tail_dacs) is drawn by Magic from `layout/core.tcl`, and `make build` includes
+`make layout`, which writes `build/layout/core.gds`. `signoff run signoff/core.toml` holds the drawn core to
+DRC, LVS and its own row, and `make plot` redraws `doc/core_layout.png` with KLayout's Python module
+(`PYTHON_EXE`). Both need the machine's Magic 8.3 and KLayout.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: preamp, buffer, tap, tail_dac, line (with its inductor model), output, bias; core and mamdle are the levels above |
-| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup; the bench channel and the PRBS7 stimulus, both generated |
+| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup and the core's own core_dc; the bench channel and the PRBS7 stimulus, both generated |
 | `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, start-up), run as the benches' post scripts |
 | `model/channel.py` | the bench channel's element values, which generate `benches/channel.spice` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's Magic script and its plot |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and the channel, and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and core layout notes |

@@ -1,0 +1,102 @@
+# Core layout
+
+![Core layout](core_layout.png)
+
+The core holds the buffer, both taps, both tail_dacs and the buffer's two MIM capacitors in one flat cell, `core`. It is drawn by `layout/core.tcl`, a Magic script that places the kit's own device generators (`sky130::sky130_fd_pr__nfet_01v8_draw` and its relatives, `sky130::guard_ring`, `sky130::sky130_fd_pr__cap_mim_m3_1_draw`) at computed coordinates and wires them with explicit rectangles. `make layout` writes `build/layout/core.gds`, and `make plot` redraws the picture above.
+
+## Floorplan
+
+The rows are stacked from the bottom up, each inside its own substrate ring. Neighbouring rings share an edge, so the rings form one vss net with the sources that they surround.
+
+- The buffer tail mirror, folded into as many rows as its size entry asks. Its diode sits between the two halves of the middle row.
+- The buffer pair.
+- The taps, LF on the left and HF on the right, each under its own tail_dac.
+- The tail_dacs, LF on the left and HF on the right. Each has a row of mirror units above a row of switches.
+- The ib and supply decoupling capacitors, outside the rings.
+
+Gate and reference wires leave each row on m2 bars and turn into m3 wires in a channel on either side, where the pins are. The buffer drains and node S run on m4 to the core's edges.
+
+## Matching
+
+- Each pair is one row of fingers with shared diffusion. Two fingers round one drain strip make a unit, and the units run B A A B, so both sides have the same centroid. A dummy finger closes each end, with gate, drain and source on the tail.
+- Each tail_dac is one row of 16 unit slots with its diode in the centre, between two islands of eight. Legs 3, 2 and 1 are split evenly about the diode, and leg 0 faces a dummy unit in the far slot. Dummy fingers close every island.
+- Each unit's switch sits right under the unit's drain strip. The switches of a leg are joined to its units on an m2 leg bar between the two rows, as in the schematic, where the switch of leg k is one device.
+- The buffer tail is split into two islands a row around its diode.
+
+## Wiring
+
+- Every source and drain strip reaches an m2 strap across its island. The drain and tail straps of the pairs carry m3 over their whole length, and the buffer drains and S carry m4 as well, which takes them to the pins.
+- Gate contacts land on m2 bars above and below the fingers, one bar a net and side. The pairs alternate their gate contacts at l = 0.15, so each pair has bars on both sides.
+- The tails run straight up or down on m3: four 2 um risers from the buffer pair to its mirror, and two 1.5 um risers from each tap to its switches.
+
+## Pins
+
+| Port | Layer | Place |
+|---|---|---|
+| sp, sn | m4 | left edge, taps row |
+| bp, bn | m3 | left channel, buffer pair row |
+| l0p, l0n | m4 | right edge, buffer pair row |
+| l6p, l6n, l8p, l8n | m3 | right channel, taps row |
+| ib_buf | m3 | left channel, mirror rows |
+| ib_lf, lf_code0 to lf_code3 | m3 | left channel, tail_dac row |
+| ib_hf, hf_code0 to hf_code3 | m3 | right channel, tail_dac row |
+| vdd | m4 | supply capacitor's top plate |
+| vss | m1 | bottom guard ring |
+
+## Checks
+
+`signoff/core.toml` holds the core alone to both DRC decks (the kit's KLayout deck and Magic's full rules), to LVS against `circuits/core.spice` and the three blocks under it, and to one row of its own. The bench `core_dc` feeds each tail_dac a 100 uA reference, turns one tap on at full code and the other off, and prints the tap current over the reference (16.2 by the device ratio). The row `dac_full_scale` asks for 15.2 to 17.2, which one unit missing from a tail_dac would break.
+
+| Corner | dac_full_scale |
+|---|---|
+| tt | 16.04 |
+| ss_hot_low | 15.74 |
+| ff_cold | 16.31 |
+
+The planted fault `dac_leg_open` drops the first unit of every leg from its leg bar, and LVS reports the mismatch.
+
+Every bench of `signoff/mamdle.toml` simulates this extraction in place of the core's schematic, since the core is listed there with its layout. The wires outside the core keep estimates at its ports in `circuits/mamdle.spice`, sized from these pin positions.
+
+## Extracted against schematic
+
+Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, and the same for loop). The schematic run has the first cut's wire estimates at the core's ports (20 fF on S, 10 to 20 fF on the line taps). The extracted run has the drawn core and the smaller estimates for the wires outside it.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| peak_boost (dB) | 10.29 | 9.96 |
+| peak_frequency (GHz) | 2.482 | 2.386 |
+| lf_secondary_peak (dB) | 7.90 | 8.68 |
+| gain_margin_both (dB) | 4.65 | 4.84 |
+| gain_margin_lf (dB) | 9.17 | 9.32 |
+| gain_margin_hf (dB) | 9.41 | 10.08 |
+
+The peak moves down by about 100 MHz and loses 0.3 dB, and every margin grows a little.
+
+With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.86 to 7.09 dB, sigma 0.82 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (260 in all) and about 210 wiring capacitors, so an eye run at tt takes about 5.5 min against 1 min on the schematic.
+
+The wiring inside the core adds about 690 fF in all. At the ports it is mostly coupling between the two sides of a pair.
+
+| Net | Wiring (fF) | Of which to vss (fF) |
+|---|---|---|
+| sp, sn | 33.4, 33.7 | 4.1, 4.2 |
+| bp, bn | 21.7, 24.3 | 5.4, 7.2 |
+| l0p, l0n | 27.9, 26.1 | 2.4, 2.2 |
+| l6p, l6n | 16.6, 15.5 | 2.4, 5.2 |
+| l8p, l8n | 24.4, 27.1 | 4.0, 4.8 |
+
+## Resizing
+
+A resize is an edit of the `SIZES` block at the top of `layout/core.tcl`, which gives each device group its model, finger width w, length l and finger count nf, and the buffer tail's number of rows. The script then places and wires everything again. For example, a buffer with a low-threshold pair of 128 um and a 688 um tail of 4 um fingers is these three lines:
+
+```
+set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 32}
+set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 4}
+set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 172 rows 2}
+```
+
+The script stops with a message where it can't draw a size:
+
+- a pair side needs a multiple of 4 fingers for its B A A B units;
+- mirrors, diodes and tail_dac units need an even finger count, and a length of at least 0.26 um, because shorter fingers alternate their gate contacts;
+- a switch unit is one finger;
+- the shortest strip of a row must hold its straps (3 straps need about 2 um fingers).
