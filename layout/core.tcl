@@ -345,10 +345,10 @@ for {set r 0} {$r < $tail_rows} {incr r} {
 }
 set ring_y0 0.0
 set ring_y1 [lindex $mirror_rings end]
-set pair_yc [expr {$ring_y1 + $ring_gap + [ext 2] + $pair_w / 2}]
-set ring_y2 [expr {$pair_yc + $pair_w / 2 + [ext 2] + $ring_gap}]
-set tap_yc [expr {$ring_y2 + $ring_gap + [ext 4] + $tap_w / 2}]
-set ring_y3 [expr {$tap_yc + $tap_w / 2 + [ext 4] + $ring_gap}]
+set pair_yc [expr {$ring_y1 + $ring_gap + [ext 3] + $pair_w / 2}]
+set ring_y2 [expr {$pair_yc + $pair_w / 2 + [ext 3] + $ring_gap}]
+set tap_yc [expr {$ring_y2 + $ring_gap + [ext 7] + $tap_w / 2}]
+set ring_y3 [expr {$tap_yc + $tap_w / 2 + [ext 7] + $ring_gap}]
 set switch_yc [expr {$ring_y3 + $ring_gap + [ext 4] + $switch_w / 2}]
 set unit_yc [expr {$switch_yc + $switch_w / 2 + 3.0 + max($unit_w, $ddiode_w) / 2}]
 set ring_y4 [expr {$unit_yc + max($unit_w, $ddiode_w) / 2 + [ext 1] + $ring_gap}]
@@ -384,23 +384,28 @@ foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *]
 }
 
 # BUFFER PAIR
+# S has no capacitor of its own to absorb wiring, so the pair sits at the left, next to the S pins, and
+# its two gate bars a side are a level apart. The line nodes take the long wires instead.
 new_row $pair_yc [expr {$pair_w / 2}]
-set x [centred $pair_span]
-island $x $pair_yc $size(buffer_pair) {*}[pair_lists $pair_nf bp bn l0n l0p tail]
-set pair_x1 $x
-set pair_x2 [expr {$x + $pair_span}]
+set pair_x1 [expr {$left + 1.0}]
+set pair_x2 [expr {$pair_x1 + $pair_span}]
+island $pair_x1 $pair_yc $size(buffer_pair) {*}[pair_lists $pair_nf bp bn l0n l0p tail]
 lassign [straps $pair_yc [expr {$pair_w / 2 - 0.15}] 3] pair_a pair_b pair_tail
-foreach net {l0n l0p tail} band [list $pair_a $pair_b $pair_tail] {
+# Past the pair the two drain wires part, one above the row and one below, so they couple less.
+foreach net {l0n l0p tail} band [list $pair_a $pair_b $pair_tail] dir {1 -1 0} {
     lassign [strap $net {*}$band] x1 x2
     via2 $x1 [lindex $band 0] $x2 [lindex $band 1]
-    if {$net ne "tail"} {
-        via3 $x1 [lindex $band 0] $x2 [lindex $band 1]
-        rect m4 $x1 [lindex $band 0] $edge_right [lindex $band 1]
-        pin $net m4 [expr {$edge_right - 0.3}] [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
-    }
+    if {$net eq "tail"} continue
+    lassign $band y1 y2
+    via3 $x1 $y1 $x2 $y2
+    set y [expr {$pair_yc + $dir * ($pair_w / 2 + [ext 1])}]
+    rect m4 $x1 $y1 $x2 $y2
+    rect m4 [expr {$x2 - 1.0}] [expr {min($y1, $y - 0.5)}] $x2 [expr {max($y2, $y + 0.5)}]
+    rect m4 [expr {$x2 - 1.0}] [expr {$y - 0.5}] $edge_right [expr {$y + 0.5}]
+    pin $net m4 [expr {$edge_right - 0.3}] $y
 }
-foreach net {bp bn} level {0 1} {
-    set x [slot left $level]
+foreach net {bp bn} slot {0 1} level {0 2} {
+    set x [slot left $slot]
     set top [bar $net 1 $level [expr {$x - $half_spine}]]
     set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
     spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
@@ -417,14 +422,15 @@ for {set i 0} {$i < $risers} {incr i} {
 }
 
 # TAPS
+# Both taps sit at the left too, S above and below their tails, and each tail climbs on m4 to its switches.
 new_row $tap_yc [expr {$tap_w / 2}]
 set dac_x(lf) [centred [expr {2 * $dac_span + $dac_between}]]
 set dac_x(hf) [expr {$dac_x(lf) + $dac_span + $dac_between}]
+set x [expr {$left + 1.0}]
 foreach dac {lf hf} gate_p {l8p l6p} gate_n {l8n l6n} {
-    island [expr {$dac_x($dac) + ($dac_span - $tap_span) / 2}] $tap_yc $size(tap_pair) \
-        {*}[pair_lists $tap_nf $gate_p $gate_n sp sn tail_$dac]
+    set x [expr {[island $x $tap_yc $size(tap_pair) {*}[pair_lists $tap_nf $gate_p $gate_n sp sn tail_$dac]] + $island_gap}]
 }
-lassign [straps $tap_yc [expr {$tap_w / 2 - 0.15}] 3] tap_tail tap_a tap_b
+lassign [straps $tap_yc [expr {$tap_w / 2 - 0.15}] 3] tap_a tap_tail tap_b
 foreach dac {lf hf} {
     set tap_range($dac) [strap tail_$dac {*}$tap_tail]
     via2 [lindex $tap_range($dac) 0] [lindex $tap_tail 0] [lindex $tap_range($dac) 1] [lindex $tap_tail 1]
@@ -432,12 +438,12 @@ foreach dac {lf hf} {
 foreach net {sp sn} band [list $tap_a $tap_b] {
     lassign [strap $net {*}$band] x1 x2
     via2 $x1 [lindex $band 0] $x2 [lindex $band 1]
-    via3 $x1 [lindex $band 0] $x2 [lindex $band 1]
-    rect m4 $edge_left [lindex $band 0] $x2 [lindex $band 1]
+    via3 $x1 [lindex $band 0] [expr {$x1 + 1.0}] [lindex $band 1]
+    rect m4 $edge_left [lindex $band 0] [expr {$x1 + 1.0}] [lindex $band 1]
     pin $net m4 [expr {$edge_left + 0.3}] [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
 }
-foreach net {l8p l8n l6p l6n} level {0 1 2 3} {
-    set x [slot right $level]
+foreach net {l8p l6p l8n l6n} slot {0 1 2 3} level {0 2 4 6} {
+    set x [slot right $slot]
     set top [bar $net 1 $level [expr {$x + $half_spine}]]
     set bottom [bar $net -1 $level [expr {$x + $half_spine}]]
     spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
@@ -516,11 +522,21 @@ foreach dac {lf hf} side {left right} sign {-1 1} {
 
     lassign [strap tail_$dac {*}$switch_band] x1 x2
     via2 $x1 [lindex $switch_band 0] $x2 [lindex $switch_band 1]
-    lassign $tap_range($dac) x1 x2
-    foreach part {0.3 0.7} {
-        set x [expr {$x1 + $part * ($x2 - $x1)}]
-        rect m3 [expr {$x - 0.75}] [lindex $tap_tail 0] [expr {$x + 0.75}] [lindex $switch_band 1]
-    }
+    set switch_range($dac) [list $x1 $x2]
+}
+
+# tails, tap to switches: up on m4, across below the switch row, up again
+foreach dac {lf hf} jog {2.2 1.0} {
+    lassign $tap_range($dac) t1 t2
+    lassign $switch_range($dac) s1 s2
+    set from [expr {($t1 + $t2) / 2}]
+    set to [expr {min(max($from, $s1 + 1.5), $s2 - 1.5)}]
+    set y [expr {$ring_y3 + $jog}]
+    via3 [expr {$from - 0.75}] [lindex $tap_tail 0] [expr {$from + 0.75}] [lindex $tap_tail 1]
+    rect m4 [expr {$from - 0.75}] [lindex $tap_tail 0] [expr {$from + 0.75}] [expr {$y + 0.5}]
+    rect m4 [expr {$from - 0.75}] [expr {$y - 0.5}] [expr {$to + 0.75}] [expr {$y + 0.5}]
+    rect m4 [expr {$to - 0.75}] [expr {$y - 0.5}] [expr {$to + 0.75}] [lindex $switch_band 1]
+    via3 [expr {$to - 0.75}] [lindex $switch_band 0] [expr {$to + 0.75}] [lindex $switch_band 1]
 }
 
 # GUARD RINGS
