@@ -13,11 +13,11 @@ xbias ib_pre ib_buf ib_lf ib_hf ib_out vdd vss bias
 * ESTIMATED WIRE LOADS
 * The core is drawn and extracted, so these are the wires outside it, at 0.1 fF/um (1 um of metal3
 * over substrate in the kit's extraction rules). S runs 25 um from PRE2 to sp and sn on the core's left
-* edge and 17 um on to bp and bn in its left channel. The line's near end is taken 30 um from l0p and
+* edge and 19 um on to bp and bn in its left channel. The line's near end is taken 30 um from l0p and
 * l0n, node 6 100 um from l6p and l6n, and the far end 100 um from l8p and l8n with 60 um more to the
 * output stage, all on the core's right edge.
-Cwsp sp vss 4.2f
-Cwsn sn vss 4.2f
+Cwsp sp vss 4.4f
+Cwsn sn vss 4.4f
 Cwl0p l0p vss 3f
 Cwl0n l0n vss 3f
 Cwl6p l6p vss 10f

@@ -9,12 +9,14 @@ The core holds the buffer, both taps, both tail_dacs and the buffer's two MIM ca
 The rows are stacked from the bottom up, each inside its own substrate ring. Neighbouring rings share an edge, so the rings form one vss net with the sources that they surround.
 
 - The buffer tail mirror, folded into as many rows as its size entry asks. Its diode sits between the two halves of the middle row.
-- The buffer pair.
-- The taps, LF on the left and HF on the right, each under its own tail_dac.
+- The buffer pair, at the left.
+- The LF and HF taps, side by side at the left.
 - The tail_dacs, LF on the left and HF on the right. Each has a row of mirror units above a row of switches.
 - The ib and supply decoupling capacitors, outside the rings.
 
-Gate and reference wires leave each row on m2 bars and turn into m3 wires in a channel on either side, where the pins are. The buffer drains and node S run on m4 to the core's edges.
+Node S has no capacitor of its own that could absorb wiring, so every S wire is kept short. The pair and the taps sit at the left edge next to the S pins, and the S wires leave the taps on m4 straight to that edge. The line nodes (l0, l6 and l8) take the long wires to the right edge instead, since the line's own capacitors can give up what their wiring adds.
+
+Gate and reference wires leave each row on m2 bars and turn into m3 wires in a channel on either side, where the pins are.
 
 ## Matching
 
@@ -25,9 +27,10 @@ Gate and reference wires leave each row on m2 bars and turn into m3 wires in a c
 
 ## Wiring
 
-- Every source and drain strip reaches an m2 strap across its island. The drain and tail straps of the pairs carry m3 over their whole length, and the buffer drains and S carry m4 as well, which takes them to the pins.
-- Gate contacts land on m2 bars above and below the fingers, one bar a net and side. The pairs alternate their gate contacts at l = 0.15, so each pair has bars on both sides.
-- The tails run straight up or down on m3: four 2 um risers from the buffer pair to its mirror, and two 1.5 um risers from each tap to its switches.
+- Every source and drain strip reaches an m2 strap across its island, and the pair straps carry m3 over their whole length. In the taps the tail strap runs between the S straps, so sp and sn don't face each other.
+- The buffer drains carry m4 as well. Past the pair, l0n runs above the fingers and l0p below them to the right edge, to keep them apart.
+- Gate contacts land on m2 bars above and below the fingers, one bar a net and side. The pairs alternate their gate contacts at l = 0.15, so each pair has bars on both sides. In the pair and taps rows an empty level separates the bars of two nets.
+- The buffer tail runs down from the pair to its mirror on four 2 um m3 risers. Each tap tail climbs on a 1.5 um m4 wire to its switch row, and the HF tail jogs right below that row to reach its tail_dac.
 
 ## Pins
 
@@ -35,7 +38,7 @@ Gate and reference wires leave each row on m2 bars and turn into m3 wires in a c
 |---|---|---|
 | sp, sn | m4 | left edge, taps row |
 | bp, bn | m3 | left channel, buffer pair row |
-| l0p, l0n | m4 | right edge, buffer pair row |
+| l0n, l0p | m4 | right edge, above and below the buffer pair |
 | l6p, l6n, l8p, l8n | m3 | right channel, taps row |
 | ib_buf | m3 | left channel, mirror rows |
 | ib_lf, lf_code0 to lf_code3 | m3 | left channel, tail_dac row |
@@ -63,26 +66,26 @@ Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, and the s
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| peak_boost (dB) | 10.29 | 9.96 |
-| peak_frequency (GHz) | 2.482 | 2.386 |
-| lf_secondary_peak (dB) | 7.90 | 8.68 |
-| gain_margin_both (dB) | 4.65 | 4.84 |
-| gain_margin_lf (dB) | 9.17 | 9.32 |
-| gain_margin_hf (dB) | 9.41 | 10.08 |
+| peak_boost (dB) | 10.29 | 10.18 |
+| peak_frequency (GHz) | 2.482 | 2.438 |
+| lf_secondary_peak (dB) | 7.90 | 8.18 |
+| gain_margin_both (dB) | 4.65 | 4.71 |
+| gain_margin_lf (dB) | 9.17 | 9.23 |
+| gain_margin_hf (dB) | 9.41 | 9.85 |
 
-The peak moves down by about 100 MHz and loses 0.3 dB, and every margin grows a little.
+At the slow corners the extracted peak lies at 2.238 GHz (ss_cold) and 2.231 GHz (ss_hot), against the 2.2 GHz floor, and at ff_cold it lies at 2.699 GHz. The first floorplan, with each tap under its tail_dac and the pair in the middle, put 33 fF of wiring on each side of S and gave 2.18 GHz at ss_hot. Removing the wiring capacitors of one net at a time from such a run at ss_hot showed that S was worth about 1 MHz of peak a femtofarad, several times as much as a line node.
 
-With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.86 to 7.09 dB, sigma 0.82 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (260 in all) and about 210 wiring capacitors, so an eye run at tt takes about 5.5 min against 1 min on the schematic.
+With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.75 to 7.00 dB, sigma 0.81 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (262 in all) and about 210 wiring capacitors, so an eye run at tt takes about 5.5 min against 1 min on the schematic.
 
-The wiring inside the core adds about 690 fF in all. At the ports it is mostly coupling between the two sides of a pair.
+The wiring inside the core adds 672 fF in all. At the ports it is mostly coupling to neighbouring nets.
 
 | Net | Wiring (fF) | Of which to vss (fF) |
 |---|---|---|
-| sp, sn | 33.4, 33.7 | 4.1, 4.2 |
-| bp, bn | 21.7, 24.3 | 5.4, 7.2 |
-| l0p, l0n | 27.9, 26.1 | 2.4, 2.2 |
-| l6p, l6n | 16.6, 15.5 | 2.4, 5.2 |
-| l8p, l8n | 24.4, 27.1 | 4.0, 4.8 |
+| sp, sn | 17.5, 17.7 | 1.4, 1.4 |
+| bp, bn | 12.8, 14.6 | 3.2, 5.6 |
+| l0p, l0n | 28.6, 26.4 | 4.5, 5.2 |
+| l6p, l6n | 19.8, 23.9 | 4.5, 10.7 |
+| l8p, l8n | 18.1, 23.3 | 6.3, 6.4 |
 
 ## Resizing
 
