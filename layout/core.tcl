@@ -384,14 +384,14 @@ foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *]
 }
 
 # BUFFER PAIR
-# S has no capacitor of its own to absorb wiring, so the pair sits at the left, next to the S pins, and
-# its two gate bars a side are a level apart. The line nodes take the long wires instead.
+# S has no capacitor of its own to absorb wiring, so the pair sits at the left, next to the S pins, and an
+# empty level separates its two gate bars on each side. The line nodes take the long wires instead.
 new_row $pair_yc [expr {$pair_w / 2}]
 set pair_x1 [expr {$left + 1.0}]
 set pair_x2 [expr {$pair_x1 + $pair_span}]
 island $pair_x1 $pair_yc $size(buffer_pair) {*}[pair_lists $pair_nf bp bn l0n l0p tail]
 lassign [straps $pair_yc [expr {$pair_w / 2 - 0.15}] 3] pair_a pair_b pair_tail
-# Past the pair the two drain wires part, one above the row and one below, so they couple less.
+# Past the pair the two drain wires part, one above the fingers and one below, so they couple less.
 foreach net {l0n l0p tail} band [list $pair_a $pair_b $pair_tail] dir {1 -1 0} {
     lassign [strap $net {*}$band] x1 x2
     via2 $x1 [lindex $band 0] $x2 [lindex $band 1]
