@@ -75,7 +75,7 @@ Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, and the s
 
 At the slow corners the extracted peak lies at 2.238 GHz (ss_cold) and 2.231 GHz (ss_hot), against the 2.2 GHz floor, and at ff_cold it lies at 2.699 GHz. The first floorplan, with each tap under its tail_dac and the pair in the middle, put 33 fF of wiring on each side of S and gave 2.18 GHz at ss_hot. Removing the wiring capacitors of one net at a time from such a run at ss_hot showed that S was worth about 1 MHz of peak a femtofarad, several times as much as a line node.
 
-With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.75 to 7.00 dB, sigma 0.81 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (262 in all) and about 210 wiring capacitors, so an eye run at tt takes about 5.5 min against 1 min on the schematic.
+With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.75 to 7.00 dB, sigma 0.81 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (262 in all) and about 210 wiring capacitors, so one eye run at tt takes 2.9 min against 1.1 min on the schematic (126.3 mV against 119.2 mV of inner eye, with no bit errors in either).
 
 The wiring inside the core adds 672 fF in all. At the ports it is mostly coupling to neighbouring nets.
 
