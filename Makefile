@@ -5,7 +5,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc
+GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc benches/headroom_copies.inc
 
 .PHONY: all setup build test signoff sim clean
 
@@ -21,6 +21,9 @@ benches/channel.spice: model/channel.py
 
 benches/prbs7_5g.inc benches/prbs7_6g.inc &: benches/gen_stimulus.py measure/prbs.py
 	$(PYTHON) benches/gen_stimulus.py
+
+benches/headroom_copies.inc: benches/gen_headroom.py $(wildcard circuits/*.spice)
+	$(PYTHON) benches/gen_headroom.py
 
 test: build
 	$(PYTHON) -m pytest -q tests

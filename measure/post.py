@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from measure import ac, eye, loop, step
+from measure import ac, eye, headroom, loop, step
+from measure import raw as rawfile
 from measure.prbs import prbs7
 from measure.raw import MeasureError, read
 
@@ -27,6 +28,13 @@ def _measure(path, names, function):
     traces = read(path, names)
     try:
         return function(traces)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
+def _measure_names(path, names, function):
+    try:
+        return function(names)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from error
 
@@ -110,8 +118,31 @@ def bench_startup(folder, options):
     return [("start_us", max(times) * 1e6)]
 
 
+def bench_headroom(folder, options):
+    path = folder / "headroom.raw"
+    stored = rawfile.names(path)
+    found = _measure_names(path, stored, headroom.copies)
+
+    # Every trace is read, so that a damaged one fails even where no figure rests on it
+    traces = read(path, stored)
+    if any(wave.size != 1 for wave in traces.values()):
+        raise MeasureError(f"{path}: holds more than one point, so it is not an operating point")
+
+    margins = {}
+    for (group, device), (polarity, names) in found.items():
+        values = {key: float(traces[name][0].real) for key, name in names.items()}
+        try:
+            margins[group, device] = headroom.margin(polarity, **values)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {group} {device}: {error}") from error
+
+    overall, groups = headroom.least(margins)
+    return [("headroom_mv", overall * 1e3)] + [(f"headroom_{group}_mv", value * 1e3) for group, value in sorted(groups.items())]
+
+
 BENCHES = {
     "ac": bench_ac,
+    "headroom": bench_headroom,
     "loop": bench_loop,
     "step": bench_step,
     "eye": bench_eye,

@@ -19,7 +19,7 @@ def _candidates(name):
     return keys
 
 
-def read(path, names):
+def _open(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: raw file is missing")
@@ -35,6 +35,16 @@ def read(path, names):
         raise MeasureError(f"{path}: spicelib cannot read it ({error})") from error
     if plots != 1:
         raise MeasureError(f"{path}: holds {plots} plots, expected exactly one")
+    return path, raw, stored
+
+
+def names(path):
+    """The names of the traces in a raw file, as stored."""
+    return list(_open(path)[2])
+
+
+def read(path, names):
+    path, raw, stored = _open(path)
 
     # ngspice writes a let vector of voltage or current type as v(name) or i(name)
     by_key = {}

@@ -6,7 +6,8 @@ import pytest
 # Put the project root first so that a bare pytest call imports this measure package.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import START_TAU, STEP_TAU, ac_deck, eye_deck, loop_deck, run_deck, startup_deck, step_deck  # noqa: E402
+from decks import (START_TAU, STEP_TAU, ac_deck, eye_deck, headroom_deck, loop_deck, run_deck,  # noqa: E402
+                   startup_deck, step_deck)
 
 
 @pytest.fixture(scope="session")
@@ -33,3 +34,8 @@ def startup_run(tmp_path_factory):
 def eye_runs(tmp_path_factory):
     return {rate: run_deck(eye_deck(rate), tmp_path_factory.mktemp(f"eye{rate / 1e9:g}"), ["eye.raw", "eye_inverted.raw"])
             for rate in (5e9, 6e9)}
+
+
+@pytest.fixture(scope="session")
+def headroom_run(tmp_path_factory):
+    return run_deck(headroom_deck(), tmp_path_factory.mktemp("headroom"), ["headroom.raw", "expected.raw"])

@@ -30,6 +30,14 @@ STEP_EDGE = 1e-9
 START_TAU = {"ramp": 0.6e-6, "zero": 0.4e-6}
 START_CURRENT = 50e-6  # 0.5 V across 10k once settled
 
+# HEADROOM
+# copies named as the bench names them: group, device, polarity, then drain, gate, source and bulk in volts
+HEADROOM_COPIES = (
+    ("pre", "mt1", "n", 0.5, 0.9, 0.0, 0.0),
+    ("pre", "mt2", "n", 0.9, 0.9, 0.0, 0.0),
+    ("bias", "lf", "p", 1.0, 0.7, 1.8, 1.8),
+)
+
 # EYE
 EYE_SWING = 0.4  # source amplitude, halved by the terminated line
 EYE_DELAY_BITS = 1.3
@@ -208,3 +216,27 @@ def eye_deck(rate):
         ".endc",
     ])
     return write_deck(f"post_eye_{rate / 1e9:g}g", f"* post eye test deck at {rate / 1e9:g} Gb/s", body)
+
+
+def headroom_deck():
+    """Copies on default BSIM4 models, in subcircuits named like the kit's, at fixed voltages."""
+    lines = []
+    for polarity in "np":
+        lines += [f".subckt sky130_fd_pr__{polarity}fet_01v8 d g s b w=1 l=1",
+                  f"msky130_fd_pr__{polarity}fet_01v8 d g s b {polarity}mod w={{w*1e-6}} l={{l*1e-6}}",
+                  ".ends",
+                  f".model {polarity}mod {polarity}mos level=14 version=4.8.2"]
+    expected = []
+    for group, device, polarity, *volts in HEADROOM_COPIES:
+        name = f"hr_{group}_{device}"
+        model = f"sky130_fd_pr__{polarity}fet_01v8"
+        nets = [f"{name}_{terminal}" for terminal in "dgsb"]
+        lines += [f"v{name}_{terminal} {net} 0 {volt:g}" for terminal, net, volt in zip("dgsb", nets, volts)]
+        lines.append(f"x{name} {' '.join(nets)} {model} w=10 l=0.5")
+        lines.append(".save " + " ".join(f"v({net})" for net in nets) +
+                     f" @m.x{name}.m{model}[vdsat] @m.x{name}.m{model}[vth]")
+        sign = "" if polarity == "n" else "-"
+        expected.append(f"let {group}_{device} = {sign}(v({name}_d) - v({name}_s)) - abs(@m.x{name}.m{model}[vdsat])")
+    lines += [".control", "set num_threads=1", "set filetype=binary", "op", "write headroom.raw", *expected,
+              "write expected.raw " + " ".join(f"{group}_{device}" for group, device, *_ in HEADROOM_COPIES), ".endc"]
+    return write_deck("post_headroom", "* post headroom test deck", "\n".join(lines))
