@@ -6,9 +6,9 @@ set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 32}
 set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 4}
 set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 172 rows 2}
 set size(tap_pair)     {model sky130_fd_pr__nfet_01v8 w 3.0  l 0.15 nf 8}
-set size(dac_diode)    {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.5  nf 2}
-set size(dac_unit)     {model sky130_fd_pr__nfet_01v8 w 4.32 l 0.5  nf 2}
-set size(dac_switch)   {model sky130_fd_pr__nfet_01v8 w 2.0  l 0.15 nf 1}
+set size(dac_diode)    {model sky130_fd_pr__nfet_01v8 w 8.0  l 0.5  nf 2}
+set size(dac_unit)     {model sky130_fd_pr__nfet_01v8 w 8.64 l 0.5  nf 2}
+set size(dac_switch)   {model sky130_fd_pr__nfet_01v8 w 4.0  l 0.15 nf 1}
 set size(ib_cap)       {w 22.2 l 22.2}
 set size(supply_cap)   {w 31.5 l 31.5}
 
