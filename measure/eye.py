@@ -50,3 +50,48 @@ def inner_eye(t, v, bit_period, pattern, t_start, t_stop, phases=64):
     if best is None:
         raise MeasureError("eye window holds no sample with both ones and zeros expected")
     return best
+
+
+def recovery(t, v, bit_period, pattern, switch_bit, reference_bits, tolerance=0.05, phases=64):
+    """How long the eye takes to come back after the input steps down to its normal swing at bit switch_bit.
+
+    The last reference_bits of the record give the normal eye, its best phase and latency, and the least one and
+    greatest zero there. From the first bit sent after the switch, a bit is good when it lies on its side of those
+    levels, within tolerance times the normal eye. Returns the normal eye, the number of bits from the first
+    normal bit to the first bit after which every bit is good, and the bit errors (at 0 V) from the first normal
+    bit to the end.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    ones = np.asarray(pattern).astype(bool)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and signal must be matching vectors")
+    if not 0 <= tolerance < 1 or reference_bits < 1 or switch_bit < 0:
+        raise MeasureError("tolerance must lie in [0, 1) and the bit counts must be positive")
+    end_bit = math.floor(t[-1] / bit_period + 1e-9)
+    reference_start = end_bit - reference_bits
+    if reference_start <= switch_bit:
+        raise MeasureError(f"the record ends {end_bit - switch_bit} bits after the switch, which leaves no "
+                           f"{reference_bits} bits of normal eye after it")
+
+    normal, _, phase, latency = inner_eye(t, v, bit_period, ones, reference_start * bit_period, end_bit * bit_period, phases)
+    if normal <= 0:
+        raise MeasureError(f"the normal eye at the end of the record is closed ({normal:.4g} V), so nothing recovers to it")
+
+    # received bit b carries sent bit b - latency
+    first = switch_bit + latency
+    bits = np.arange(first, end_bit)
+    if bits.size == 0 or first >= reference_start:
+        raise MeasureError("the first normal bit arrives inside the reference stretch")
+    samples = np.interp(bits * bit_period + phase, t, v)
+    wanted = ones[(bits - latency) % ones.size]
+    reference = bits >= reference_start
+    low_one = samples[reference & wanted].min()
+    high_zero = samples[reference & ~wanted].max()
+    slack = tolerance * normal
+    good = np.where(wanted, samples >= low_one - slack, samples <= high_zero + slack)
+    bad = np.flatnonzero(~good)
+    recovered = int(bad[-1] + 1) if bad.size else 0
+    decided = np.where(samples > 0, 1, np.where(samples < 0, 0, -1))
+    errors = int(np.count_nonzero(decided != wanted))
+    return normal, recovered, errors

@@ -17,6 +17,7 @@ SETTLE_BITS = 127
 EYE_BITS = 254
 SETTLE_TOL = 0.01
 START_TOL = 0.05
+RECOVERY_TOL = 0.05  # share of the normal eye by which a bit may fall short of its levels once recovered
 
 
 class _Parser(argparse.ArgumentParser):
@@ -99,6 +100,27 @@ def bench_eye(folder, options):
     return [("eye_mv", eye_v * 1e3), ("bit_errors", errors)]
 
 
+def bench_overdrive(folder, options):
+    if options.rate is None or not 0 < options.rate < math.inf:
+        raise MeasureError("overdrive needs --rate, the bit rate in bit/s")
+    if options.switch is None or options.switch < 2 * PRBS_LENGTH:
+        raise MeasureError(f"overdrive needs --switch, the first bit at the normal swing, at least {2 * PRBS_LENGTH}")
+    bit_period = 1 / options.rate
+    pattern = prbs7(PRBS_LENGTH)
+
+    # The first pattern settles; the overdriven eye is read on the rest of the stretch
+    eye_v, errors, _, _ = _measure(
+        folder / "overdrive.raw", ["time", "vout"],
+        lambda trace: eye.inner_eye(trace["time"], trace["vout"], bit_period, pattern,
+                                    SETTLE_BITS * bit_period, options.switch * bit_period))
+    normal_v, recovered, normal_errors = _measure(
+        folder / "overdrive.raw", ["time", "vout"],
+        lambda trace: eye.recovery(trace["time"], trace["vout"], bit_period, pattern, options.switch, PRBS_LENGTH,
+                                   tolerance=RECOVERY_TOL))
+    return [("overdriven_eye_mv", eye_v * 1e3), ("overdriven_bit_errors", errors), ("normal_eye_mv", normal_v * 1e3),
+            ("recovery_ns", recovered * bit_period * 1e9), ("recovery_bit_errors", normal_errors)]
+
+
 def bench_startup(folder, options):
     typical = options.typical
     if typical is None or not 0 < typical < math.inf:
@@ -144,11 +166,12 @@ BENCHES = {
     "ac": bench_ac,
     "headroom": bench_headroom,
     "loop": bench_loop,
+    "overdrive": bench_overdrive,
     "step": bench_step,
     "eye": bench_eye,
     "startup": bench_startup,
 }
-OPTIONS = {"rate": "eye", "typical": "startup"}
+OPTIONS = {"rate": ("eye", "overdrive"), "typical": ("startup",), "switch": ("overdrive",)}
 
 
 # COMMAND
@@ -158,10 +181,11 @@ def _parse(argv):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--rate", type=float, help="bit rate of the eye bench, bit/s")
     parser.add_argument("--typical", type=float, help="typical settled iref of the startup bench, A")
+    parser.add_argument("--switch", type=int, help="first bit at the normal swing in the overdrive bench")
     options = parser.parse_args(argv)
-    for option, bench in OPTIONS.items():
-        if getattr(options, option) is not None and options.bench != bench:
-            raise MeasureError(f"--{option} applies to the {bench} bench only")
+    for option, benches in OPTIONS.items():
+        if getattr(options, option) is not None and options.bench not in benches:
+            raise MeasureError(f"--{option} applies to the {' and '.join(benches)} bench{'es' * (len(benches) > 1)} only")
     return options
 
 

@@ -6,8 +6,8 @@ import pytest
 # Put the project root first so that a bare pytest call imports this measure package.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import (START_TAU, STEP_TAU, ac_deck, eye_deck, headroom_deck, loop_deck, run_deck,  # noqa: E402
-                   startup_deck, step_deck)
+from decks import (START_TAU, STEP_TAU, ac_deck, eye_deck, headroom_deck, loop_deck, overdrive_deck,  # noqa: E402
+                   run_deck, startup_deck, step_deck)
 
 
 @pytest.fixture(scope="session")
@@ -39,3 +39,8 @@ def eye_runs(tmp_path_factory):
 @pytest.fixture(scope="session")
 def headroom_run(tmp_path_factory):
     return run_deck(headroom_deck(), tmp_path_factory.mktemp("headroom"), ["headroom.raw", "expected.raw"])
+
+
+@pytest.fixture(scope="session")
+def overdrive_run(tmp_path_factory):
+    return run_deck(overdrive_deck(), tmp_path_factory.mktemp("overdrive"), ["overdrive.raw"])

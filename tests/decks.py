@@ -44,6 +44,11 @@ EYE_DELAY_BITS = 1.3
 EYE_EDGE = 20e-12
 EYE_BITS = 400
 
+# OVERDRIVE
+OVERDRIVE_SWING = 1.6  # source amplitude before the switch
+OVERDRIVE_SWITCH = 381
+OVERDRIVE_BITS = 762
+
 
 def peak_response(freq):
     x = np.asarray(freq) / PEAK_F0
@@ -187,6 +192,35 @@ def startup_deck():
         lines += [f"let iref = i(vsense_{run})", f"write startup_{run}.raw iref"]
     lines.append(".endc")
     return write_deck("post_startup", "* post startup test deck", "\n".join(lines))
+
+
+def overdrive_deck():
+    """The eye test deck at OVERDRIVE_SWING for OVERDRIVE_SWITCH bits, then at EYE_SWING."""
+    period = 1 / 5e9
+    bits = np.resize(prbs7(127), OVERDRIVE_BITS)
+    swing = np.where(np.arange(bits.size) < OVERDRIVE_SWITCH, OVERDRIVE_SWING, EYE_SWING)
+    levels = np.where(bits == 1, swing, -swing)
+    points = [(0.0, levels[0])]
+    for index in range(1, bits.size):
+        if levels[index] != levels[index - 1]:
+            points += [(index * period, levels[index - 1]), (index * period + EYE_EDGE, levels[index])]
+    stop = bits.size * period
+    body = "\n".join([
+        "vs src 0 pwl(",
+        pwl(points),
+        "+ )",
+        "rs src in 50",
+        f"t1 in 0 out 0 z0=50 td={EYE_DELAY_BITS * period:g}",
+        "rl out 0 50",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:g} 0 5p",
+        "set filetype=binary",
+        "let vout = v(out)",
+        "write overdrive.raw vout",
+        ".endc",
+    ])
+    return write_deck("post_overdrive", "* post overdrive test deck at 5 Gb/s", body)
 
 
 def eye_deck(rate):
