@@ -67,14 +67,21 @@ specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
 ngspice 45, the sky130A kit under `PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
 
+Three runs stay outside CI and write their sections of `doc/crossings.md`, using at most three ngspice runs
+at a time (`RUNJOBS`): `make crossings` (every bench once at each crossing that is no row, and the two
+split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch samples) and `make overdrive`
+(a 1.6 Vpp input, then the normal 400 mVpp). The crossing rows are judged in CI through
+`signoff/crossings.toml`.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: preamp, buffer, tap, tail_dac, line (with its inductor model), output, bias; core and mamdle are the levels above |
-| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup; the bench channel and the PRBS7 stimulus, both generated |
-| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, start-up), run as the benches' post scripts |
+| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup, headroom, overdrive; the bench channel, the PRBS7 stimuli and the headroom bench's device copies, all generated |
+| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, recovery, start-up, headroom), run as the benches' post scripts |
+| `runs/` | the runs outside CI (crossings, mismatch, overdrive) and their configurations |
 | `model/channel.py` | the bench channel's element values, which generate `benches/channel.spice` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the locked corners, and the crossing rows), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and the channel, and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and the record of the runs outside CI |

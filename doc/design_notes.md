@@ -19,3 +19,10 @@ The first preamp (PRE1 100 um at 6 mA, 25 mS a side) gave 547 uV input-referred 
 
 ## Bias output against supply
 The constant-gm reference's outputs move by about 1% for each 1% of supply, from DIBL in the short K = 4 device whose drain follows vdd. Two cascoded variants cut this to 2 to 3% but spread gm R from 0.71 to 0.83 (or worse) over the corners, so the plain core was kept for its gm R of 0.685 to 0.712. This is the trade to revisit if supply noise matters to the loop gain.
+
+## Step droop through the coupling capacitors
+The step bench fed its input through 10 nF between 50 and 50 ohm, a 1 us time constant, so the output drooped 0.1% a nanosecond against the 1% settling band, and the droop read as settling time. With 1 uF (100 us) the step bench at tt gives 1.643 ns (both taps), 0.952 ns (LF alone) and 0.79 ns (HF alone), against 1.996, 0.9636 and 0.8045 ns with 10 nF (signoff sim, bench step, schematic). With 1 uF on the pins, a tenth of a microvolt of Newton noise is tens of microamps at a 2 ps step, so the default 1 pA current tolerance was never met and the time step collapsed to 1e-16 s from t = 0; the deck sets abstol to 100 pA, which alone leaves the 10 nF figures unchanged.
+
+## Operating points that are not DC
+ngspice's last resort for an operating point that Newton, gmin stepping and source stepping cannot find is a 10 us transient from zero, whose end it hands back as the operating point. Behind 10 nF coupling capacitors that end is far from DC. The headroom bench therefore switches the fallback off (`optran 1 1 1 0 10u 0`) and writes its raw file only when `op` converged; a copy driven from a net that does not exist makes `op` fail there instead of giving a figure.
+
