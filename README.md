@@ -75,15 +75,22 @@ The core (buffer, taps and tail_dacs) is drawn by Magic from `layout/core.tcl`, 
 DRC, LVS and its own row, and `make plot` redraws `doc/core_layout.png` with KLayout's Python module
 (`PYTHON_EXE`). Both need the machine's Magic 8.3 and KLayout.
 
+Three runs stay outside CI and write their sections of `doc/crossings.md`, using at most three ngspice runs
+at a time (`RUNJOBS`): `make crossings` (every bench once at each crossing that is no row, and the two
+split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch samples) and `make overdrive`
+(a 1.6 Vpp input, then the normal 400 mVpp). The crossing rows are judged in CI through
+`signoff/crossings.toml`.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: preamp, buffer, tap, tail_dac, line (with its inductor model), output, bias; core and mamdle are the levels above |
-| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup and the core's own core_dc; the bench channel and the PRBS7 stimulus, both generated |
-| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, start-up), run as the benches' post scripts |
+| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup, headroom, overdrive and the core's own core_dc; the bench channel, the PRBS7 stimuli and the headroom bench's device copies, all generated |
+| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, recovery, start-up, headroom), run as the benches' post scripts |
 | `model/channel.py` | the bench channel's element values, which generate `benches/channel.spice` |
 | `layout/` | the core's Magic script and its plot |
-| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements and the channel, and the planted faults |
-| `doc/` | design review table, design notes and core layout notes |
+| `runs/` | the runs outside CI (crossings, mismatch, overdrive) and their configurations |
+| `signoff/` | the sign-off configurations (the locked corners, the crossing rows and the drawn core), the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements, the channel and the runs, and the planted faults |
+| `doc/` | design review table, design notes, core layout notes and the record of the runs outside CI |

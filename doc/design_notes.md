@@ -29,3 +29,10 @@ The first circuit met every row at the four corners of the first lock, but its f
 
 ## Reference mismatch
 With the moderate-inversion core at L = 0.5, ten mismatch samples at tt gave loop margins from 3.32 to 4.93 dB against 4.10 dB nominal. The reference current itself spread 7% (one sigma, 30 samples), and every loop current follows it. Doubling the NMOS core's L and W cut that to 5%. The PMOS mirror then dominated, and at L = 2 the sigma was 2.0%, but the PMOS threshold at L = 2 left the core no headroom at ss_cold, where it settled at 9 uA with the start-up branch still injecting. At L = 1 the reference starts at every corner (1.24 us at worst) and its sigma is 2.3%. Ten samples now give 3.80 to 4.51 dB at tt and 3.55 to 4.49 dB at ff_cold_high (bench loop, schematic, own driver).
+
+## Step droop through the coupling capacitors
+The step bench fed its input through 10 nF between 50 and 50 ohm, a 1 us time constant, so the output drooped 0.1% a nanosecond against the 1% settling band, and the droop read as settling time. With 1 uF (100 us) the step bench at tt gives 1.643 ns (both taps), 0.952 ns (LF alone) and 0.79 ns (HF alone), against 1.996, 0.9636 and 0.8045 ns with 10 nF (signoff sim, bench step, schematic). With 1 uF on the pins, a tenth of a microvolt of Newton noise is tens of microamps at a 2 ps step, so the default 1 pA current tolerance was never met and the time step collapsed to 1e-16 s from t = 0; the deck sets abstol to 100 pA, which alone leaves the 10 nF figures unchanged.
+
+## Operating points that are not DC
+ngspice's last resort for an operating point that Newton, gmin stepping and source stepping cannot find is a 10 us transient from zero, whose end it hands back as the operating point. Behind 10 nF coupling capacitors that end is far from DC. The headroom bench therefore switches the fallback off (`optran 1 1 1 0 10u 0`) and writes its raw file only when `op` converged; a copy driven from a net that does not exist makes `op` fail there instead of giving a figure.
+
