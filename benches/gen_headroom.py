@@ -1,10 +1,3 @@
-"""Writes benches/headroom_copies.inc, the device copies of the headroom bench.
-
-Each tail and mirror output device of the whole circuit gets a schematic copy: the same kit device with the
-same parameters, taken from its line in circuits/. Voltage-controlled sources drive the copy's drain, gate,
-source and bulk to the voltages of the real device's nets, so the copy sits at the real device's operating
-point without loading it, and its Vdsat can be read by name after extraction has renumbered the real one.
-"""
 import re
 import sys
 from pathlib import Path

@@ -7,20 +7,20 @@ vdd vdd 0 {vdd}
 
 * SOURCE
 * 200 mV differential EMF step with a 30 ps edge at 1 ns, behind 100 ohm, AC-coupled.
-* 1 uF between 50 and 50 ohm is a 100 us time constant, so the step droops 0.001% a nanosecond,
-* a thousandth of the 1% settling band over the 9 ns record.
+* 100 nF between 50 and 50 ohm is a 10 us time constant, so the step droops 0.01% a nanosecond,
+* a tenth of the 1% settling band over the 9 ns record. 1 uF left the solver stuck at ff_cold.
 vsp srcp 0 pwl(0 -50m 1n -50m 1.03n 50m)
 vsn srcn 0 pwl(0 50m 1n 50m 1.03n -50m)
 rsp srcp cp 50
 rsn srcn cn 50
-ccp cp inp 1u
-ccn cn inn 1u
+ccp cp inp 100n
+ccn cn inn 100n
 
 * LOAD
 rload outp outn 100
 
 * SOLVER
-* With 1 uF on the pins a tenth of a microvolt of Newton noise is a current of tens of microamps at a
+* With 100 nF on the pins a tenth of a microvolt of Newton noise is a current of microamps at a
 * 2 ps step, so the default 1 pA current tolerance is never met and the time step collapses from
 * t = 0. 100 pA is still a millionth of the smallest branch current that a figure rests on.
 .options abstol=1e-10

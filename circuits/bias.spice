@@ -20,11 +20,12 @@ Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=2
 Xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * OUTPUTS
-* 1.21 times the mirror device, 100 uA each at tt. The taps' sources are set apart because their
+* 1.21 times the mirror device, 100 uA each at tt, and four times that for the preamp and the buffer,
+* whose mirror gates must recover fast after a large step. The taps' sources are set apart because their
 * full-code loop gain is a design value: 1.3 times the first cut's, with LF at 1.48 times HF, which
 * centres the combined peak near 2.5 GHz.
-Xpre ib_pre pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2
-Xbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2
+Xpre ib_pre pbias vdd vdd sky130_fd_pr__pfet_01v8 w=774.8 l=1 nf=64 ad=112.4 as=115.9 pd=793.6 ps=818.4
+Xbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=774.8 l=1 nf=64 ad=112.4 as=115.9 pd=793.6 ps=818.4
 Xlf ib_lf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=283.3 l=1 nf=24 ad=41.1 as=44.5 pd=290.4 ps=314.6
 Xhf ib_hf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=191.4 l=1 nf=16 ad=27.75 as=31.2 pd=196 ps=220.5
 Xout ib_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=31.6 pd=198.4 ps=223.2

@@ -36,11 +36,12 @@ XCap ap vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
 XCan an vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mult=1 m=1
 
 * TAIL MIRROR
-* 24 um diode takes ib = 100 uA at 4.2 uA/um, low enough for a 0.18 V Vdsat at ss_hot_low
-XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-* 80x for 8 mA
+* 96 um diode takes ib = 400 uA at 4.2 uA/um, low enough for a 0.18 V Vdsat at ss_hot_low. The
+* current is high so that the 11 pF of tail gates recovers within a nanosecond after a large step.
+XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+* 20x for 8 mA
 XMt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=279.85 pd=1975.7 ps=1986.0
-* 40x for 4 mA
+* 10x for 4 mA
 XMt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=96 ad=139.2 as=140.65 pd=988.1 ps=998.4
 XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 m=1
 .ends preamp

@@ -3,7 +3,7 @@
 # one switch unit (leg k has 2^k units) or of the whole buffer tail, which is folded into rows.
 # A resize is an edit of this block.
 set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 32}
-set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 4}
+set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 16}
 set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 172 rows 2}
 set size(tap_pair)     {model sky130_fd_pr__nfet_01v8 w 3.0  l 0.15 nf 8}
 set size(dac_diode)    {model sky130_fd_pr__nfet_01v8 w 8.0  l 0.5  nf 2}

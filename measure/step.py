@@ -4,6 +4,7 @@ from measure.raw import MeasureError
 
 TAIL = 0.05  # share of the record averaged for the final value
 HOLD = 0.2  # share of the record that must lie inside the band
+STILL = 0.2  # drift allowed over that share, against the band's half width
 
 
 def _record(t, y):
@@ -52,6 +53,12 @@ def settling_time(t, y, t_step, tol=0.01, initial=None):
     hold_start = t[-1] - HOLD * (t[-1] - t[0])
     if np.any(outside[t >= hold_start]):
         raise MeasureError(f"signal is outside the band within the last {HOLD:.0%} of the record, so the record is too short")
+
+    # A slow exponential can sit inside a band centred on its own end, so the end must also be still
+    drift = np.ptp(y[t >= hold_start])
+    if drift > STILL * half_width:
+        raise MeasureError(f"signal still drifts by {drift / abs(step):.2%} of the step over the last {HOLD:.0%} "
+                           "of the record, so the record is too short")
     late = np.flatnonzero(outside)
     if late.size == 0:
         raise MeasureError("signal is inside the band from its first point, so no settling is seen")

@@ -1,10 +1,3 @@
-"""make crossings: every bench once at each crossing that is no row, and the two split-passive cases.
-
-The crossings run through signoff sim on runs/crossings_more.toml. signoff's corners tie res and cap together,
-so each split case takes the deck that signoff sim built at a base corner with the same transistors, supply and
-temperature, swaps the kit's capacitance files for the other ones, and runs ngspice and the bench's post script
-the way signoff does. The figures go into the crossings section of doc/crossings.md.
-"""
 import argparse
 import concurrent.futures
 import os

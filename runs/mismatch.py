@@ -1,4 +1,3 @@
-"""make mismatch: the loop bench at tt with 50 fixed-seed mismatch samples, recorded in doc/crossings.md."""
 import argparse
 import subprocess
 import sys

@@ -1,4 +1,3 @@
-"""make overdrive: the overdriven-input bench and the normal eye bench at three corners, recorded in doc/crossings.md."""
 import argparse
 import re
 import subprocess

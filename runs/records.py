@@ -1,4 +1,3 @@
-"""Helpers of the runs outside CI: figures from run folders, the circuit's identity and the generated doc sections."""
 import re
 import subprocess
 import tomllib

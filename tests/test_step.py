@@ -74,6 +74,15 @@ def test_record_too_short():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
+def test_slow_tail_is_no_settling(sign):
+    # 8% more with a 4 ns time constant is still 0.84% short at the end of the record, which a band
+    # centred on the end would hide
+    tail = 0.08 * np.exp(-np.clip(TIME - T_STEP, 0, None) / 4e-9) * (TIME > T_STEP)
+    with pytest.raises(MeasureError, match="still drifts"):
+        settling_time(TIME, sign * (first_order(0, 1) - tail), T_STEP)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
 def test_midpoint(sign):
     t = np.array([0, 1, 2, 3, 4]) * 1e-9
     x = sign * np.array([0.0, 0.0, 0.4, 1.0, 1.0])
