@@ -10,6 +10,7 @@ from pathlib import Path
 import records
 from records import ROOT, RunError
 
+DESCRIPTION = "make crossings: every bench once at each crossing that is no row, and the two split-passive cases"
 CONFIG = "runs/crossings_more.toml"
 OUT = ROOT / "build" / "crossings"
 BENCHES = ("ac", "loop", "step", "noise", "s11", "startup", "headroom", "eye")
@@ -131,7 +132,7 @@ def table(results, failures, kind):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("-j", type=int, default=3, help="ngspice runs at a time")
     parser.add_argument("--collect", action="store_true", help="run nothing; write the section from the runs in build/crossings")
     options = parser.parse_args(argv)

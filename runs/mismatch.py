@@ -7,6 +7,7 @@ import numpy as np
 import records
 from records import ROOT, RunError
 
+DESCRIPTION = "make mismatch: the loop bench at tt with 50 fixed-seed mismatch samples"
 CONFIG = "signoff/mamdle.toml"
 CORNER = "tt"
 SAMPLES = 50
@@ -53,7 +54,7 @@ def section(nominal, samples, kind):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("-j", type=int, default=3, help="ngspice runs at a time")
     options = parser.parse_args(argv)
     run(options.j)

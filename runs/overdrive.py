@@ -9,6 +9,7 @@ from records import ROOT, RunError
 sys.path.insert(0, str(ROOT))
 from benches import gen_stimulus  # noqa: E402
 
+DESCRIPTION = "make overdrive: the overdriven-input bench and the normal eye bench at three corners"
 CONFIG = "runs/overdrive.toml"
 CORNERS = ("tt", "ss_hot_low", "ff_hot_low")
 OUT = ROOT / "build" / "overdrive"
@@ -37,7 +38,7 @@ def check_switch():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("-j", type=int, default=3, help="ngspice runs at a time")
     options = parser.parse_args(argv)
     check_switch()

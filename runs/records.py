@@ -84,9 +84,9 @@ def circuit_identity():
             raise RunError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
 
-    commit = git("log", "-1", "--format=%h", "--", "circuits")
-    changed = git("status", "--porcelain", "--", "circuits")
-    return f"circuits/ as committed in {commit}" + (", with uncommitted changes" if changed else "")
+    commit = git("log", "-1", "--format=%h", "--", "circuits", "layout")
+    changed = git("status", "--porcelain", "--", "circuits", "layout")
+    return f"circuits/ and layout/ as committed in {commit}" + (", with uncommitted changes" if changed else "")
 
 
 def netlist_kind(out):
