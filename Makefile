@@ -13,7 +13,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT := build/layout/core.gds
 
-.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive clean
+.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget clean
 
 all: build test
 
@@ -66,6 +66,9 @@ mismatch: build
 
 overdrive: build
 	$(PYTHON) runs/overdrive.py -j $(RUNJOBS)
+
+noise-budget: build
+	$(PYTHON) runs/noise_budget.py
 
 clean:
 	rm -rf build

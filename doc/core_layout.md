@@ -62,40 +62,34 @@ Every bench of `signoff/mamdle.toml` simulates this extraction in place of the c
 
 ## Extracted against schematic
 
-Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, and the same for loop). The schematic run has the first cut's wire estimates at the core's ports (20 fF on S, 10 to 20 fF on the line taps). The extracted run has the drawn core and the smaller estimates for the wires outside it.
+Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, the same for loop, and with `--schematic` for the schematic run). Both have the same estimates for the wires outside the core at its ports; the schematic run has no wiring inside the core.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| peak_boost (dB) | 10.29 | 10.18 |
-| peak_frequency (GHz) | 2.482 | 2.438 |
-| lf_secondary_peak (dB) | 7.90 | 8.18 |
-| gain_margin_both (dB) | 4.65 | 4.71 |
-| gain_margin_lf (dB) | 9.17 | 9.23 |
-| gain_margin_hf (dB) | 9.41 | 9.85 |
+| peak_boost (dB) | 11.29 | 10.96 |
+| peak_frequency (GHz) | 2.555 | 2.463 |
+| lf_secondary_peak (dB) | 9.06 | 9.43 |
+| gain_margin_both (dB) | 4.04 | 4.20 |
+| gain_margin_lf (dB) | 8.47 | 8.62 |
+| gain_margin_hf (dB) | 9.12 | 9.41 |
 
-At the slow corners the extracted peak lies at 2.238 GHz (ss_cold) and 2.231 GHz (ss_hot), against the 2.2 GHz floor, and at ff_cold it lies at 2.699 GHz. The first floorplan, with each tap under its tail_dac and the pair in the middle, put 33 fF of wiring on each side of S and gave 2.18 GHz at ss_hot. Removing the wiring capacitors of one net at a time from such a run at ss_hot showed that S was worth about 1 MHz of peak a femtofarad, several times as much as a line node.
+The extraction lowers the peak by 3.6%, mostly through S, which is worth about 1 MHz of peak a femtofarad, several times as much as a line node. The first floorplan, with each tap under its tail_dac and the pair in the middle, put 33 fF of wiring on each side of S. Placing the pair and the taps by the S pins halved that. The line's sections were then shortened and the wiring taken out of the MIM capacitors at nodes 0, 6 and 8, which centres the extracted peak between 2.24 GHz at ss_hot and 2.74 GHz at ff_cold.
 
-With 40 mismatch samples at tt, and the present port estimates in both runs, the both-taps margin spreads wider on the extracted core (3.75 to 7.00 dB, sigma 0.81 dB) than on the schematic (3.69 to 5.84 dB, sigma 0.54 dB), while its lowest value is about the same. The extraction holds every finger as its own device (262 in all) and about 210 wiring capacitors, so one eye run at tt takes 2.9 min against 1.1 min on the schematic (126.3 mV against 119.2 mV of inner eye, with no bit errors in either).
+The extraction holds every finger as its own device and about 220 wiring capacitors, so an eye run on it takes about three times as long as on the schematic. The gain margin over 50 mismatch samples at tt on the extracted core is in the record of the runs outside CI.
 
-The wiring inside the core adds 672 fF in all. At the ports it is mostly coupling to neighbouring nets.
+The wiring inside the core adds 922 fF in all (`signoff extract signoff/core.toml core`, build/extracted/core.spice). At the ports it is mostly coupling to neighbouring nets.
 
 | Net | Wiring (fF) | Of which to vss (fF) |
 |---|---|---|
 | sp, sn | 17.5, 17.7 | 1.4, 1.4 |
-| bp, bn | 12.8, 14.6 | 3.2, 5.6 |
-| l0p, l0n | 28.6, 26.4 | 4.5, 5.2 |
-| l6p, l6n | 19.8, 23.9 | 4.5, 10.7 |
-| l8p, l8n | 18.1, 23.3 | 6.3, 6.4 |
+| bp, bn | 23.5, 26.0 | 5.8, 9.7 |
+| l0p, l0n | 51.6, 48.3 | 5.2, 6.6 |
+| l6p, l6n | 23.8, 28.2 | 5.2, 12.2 |
+| l8p, l8n | 21.1, 27.5 | 7.6, 7.3 |
 
 ## Resizing
 
-A resize is an edit of the `SIZES` block at the top of `layout/core.tcl`, which gives each device group its model, finger width w, length l and finger count nf, and the buffer tail's number of rows. The script then places and wires everything again. For example, a buffer with a low-threshold pair of 128 um and a 688 um tail of 4 um fingers is these three lines:
-
-```
-set size(buffer_pair)  {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 32}
-set size(buffer_diode) {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 4}
-set size(buffer_tail)  {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 172 rows 2}
-```
+A resize is an edit of the `SIZES` block at the top of `layout/core.tcl`, which gives each device group its model, finger width w, length l and finger count nf, and the buffer tail's number of rows. The script then places and wires everything again, and the schematic in circuits/ must follow by hand, since LVS compares the two.
 
 The script stops with a message where it can't draw a size:
 

@@ -31,8 +31,17 @@ The first circuit met every row at the four corners of the first lock, but its f
 With the moderate-inversion core at L = 0.5, ten mismatch samples at tt gave loop margins from 3.32 to 4.93 dB against 4.10 dB nominal. The reference current itself spread 7% (one sigma, 30 samples), and every loop current follows it. Doubling the NMOS core's L and W cut that to 5%. The PMOS mirror then dominated, and at L = 2 the sigma was 2.0%, but the PMOS threshold at L = 2 left the core no headroom at ss_cold, where it settled at 9 uA with the start-up branch still injecting. At L = 1 the reference starts at every corner (1.24 us at worst) and its sigma is 2.3%. Ten samples now give 3.80 to 4.51 dB at tt and 3.55 to 4.49 dB at ff_cold_high (bench loop, schematic, own driver).
 
 ## Step droop through the coupling capacitors
-The step bench fed its input through 10 nF between 50 and 50 ohm, a 1 us time constant, so the output drooped 0.1% a nanosecond against the 1% settling band, and the droop read as settling time. With 1 uF (100 us) the step bench at tt gives 1.643 ns (both taps), 0.952 ns (LF alone) and 0.79 ns (HF alone), against 1.996, 0.9636 and 0.8045 ns with 10 nF (signoff sim, bench step, schematic). With 1 uF on the pins, a tenth of a microvolt of Newton noise is tens of microamps at a 2 ps step, so the default 1 pA current tolerance was never met and the time step collapsed to 1e-16 s from t = 0; the deck sets abstol to 100 pA, which alone leaves the 10 nF figures unchanged.
+The step bench fed its input through 10 nF between 50 and 50 ohm, a 1 us time constant, so the output drooped 0.1% a nanosecond against the 1% settling band, and the droop read as settling time. With 1 uF (100 us) the step bench at tt gives 1.643 ns (both taps), 0.952 ns (LF alone) and 0.79 ns (HF alone), against 1.996, 0.9636 and 0.8045 ns with 10 nF (signoff sim, bench step, schematic). With 1 uF on the pins, a tenth of a microvolt of Newton noise is tens of microamps at a 2 ps step, so the default 1 pA current tolerance was never met and the time step collapsed to 1e-16 s from t = 0; the deck sets abstol to 100 pA, which alone leaves the 10 nF figures unchanged. Even so, after the mirror change below, the LF-alone run at ff_cold with 1 uF ran for over six minutes without finishing. The coupling is now 100 nF (10 us, a droop of 0.01% a nanosecond, a tenth of the band over the 9 ns record), which the solver takes in seconds at every corner.
 
 ## Operating points that are not DC
 ngspice's last resort for an operating point that Newton, gmin stepping and source stepping cannot find is a 10 us transient from zero, whose end it hands back as the operating point. Behind 10 nF coupling capacitors that end is far from DC. The headroom bench therefore switches the fallback off (`optran 1 1 1 0 10u 0`) and writes its raw file only when `op` converged; a copy driven from a net that does not exist makes `op` fail there instead of giving a figure.
 
+
+## A slow tail in the step response
+With the wide buffer in place, the step bench at ff_cold_high read 4.55 ns (HF alone, 1% band), close to the 5 ns limit. A 40 ns record of the same step showed that the 9 ns record hid a tail: the output was still 0.5% short of its true final value at 9 ns, and it first stayed within 1% only after 6.6 ns (own driver, schematic). The tail came from the buffer's mirror gate. A large step lifts the buffer's common source by 70 mV, the 688 um tail device's Cgd throws that onto ib_buf, and the 16 um diode at 100 uA took about 3 ns to pull back the 4 pF on that node. The preamp's mirror, with 11 pF of tail gates on a 100 uA diode, did the same more slowly. Both diodes now take 400 uA, at the same current density as their tails, which costs 1.1 mW. The 40 ns record at ff_cold_high then settles to 1% by 2.7 ns, and the step rows read 2.0 ns at worst. The settling measurement also refuses a record whose last fifth still drifts by more than a fifth of the band's half width, so a tail like this one fails the row instead of reading short.
+
+## Headroom of the LF tail_dac
+With the extracted core the headroom row read 21 mV at ss_hot_low, set by the LF tail_dac. Its reference there is 222 uA, so each 8.64 um unit ran at 28 uA/um and each leg's switch dropped its share on top. The units are now 17.28 um and the switches 4 um a unit, at the same ratio to a 16 um diode, and the LF tail_dac keeps 198 mV (signoff sim, bench headroom, ss_hot_low, extracted core).
+
+## Peak frequency after extraction
+The extracted core adds about 17 fF of wiring on each side of S and 20 to 30 fF on each line tap, which the schematic lacks. The combined peak fell by 3.6% at tt (2.555 to 2.464 GHz, bench ac, schematic against extracted), to 2.204 GHz at ss_hot. We took the wiring out of the MIM capacitors at nodes 0, 6 and 8 and shortened the sections to 24.85 ps (1.235 nH), which centres the peak between 2.24 GHz (ss_hot) and 2.74 GHz (ff_cold) on the extracted core.
