@@ -2,19 +2,28 @@
 
 MAMDLE is a continuous-time receive equaliser for a 5 Gb/s backplane lane in SKY130. It is a double-loop,
 all-pole travelling-wave IIR filter. A two-stage preamp sums the input into node S. A centre buffer drives
-a 50 ohm lumped LC line of eight 26 ps sections from S. Two tap cells read the line at node 6 (HF) and at
+a 50 ohm lumped LC line of eight 24.85 ps sections from S. Two tap cells read the line at node 6 (HF) and at
 the far end, node 8 (LF), and feed their currents back into S. Each loop peaks where its round-trip delay
 is half a period, so together they lift the gain near 2.5 GHz. The feedback is negative at DC, so the boost
 comes from poles and the filter has no zeros. Each tap's tail current is set by a 4-bit code on static
-pins. Circuits are hand-written SPICE on sky130A.
+pins. Circuits are hand-written SPICE on sky130A, and the core (buffer, taps and tail_dacs) is drawn in Magic.
 
 ```
  inp/inn ──► PRE1 ──► PRE2 ──► S ──► buffer ──► line n0 ─ … ─ n6 ─ n7 ─ n8 ──► output ──► outp/outn
  100 ohm                       ▲ ▲                            │         │      (pole near 5 GHz)
                                │ └────────── HF tap ◄─────────┘         │
                                └──────────── LF tap ◄───────────────────┘
-   constant-gm bias ──► tail mirrors;  tail_dac x2 ◄── lf_code[3:0], hf_code[3:0]
+   moderate-inversion bias ──► tail mirrors;  tail_dac x2 ◄── lf_code[3:0], hf_code[3:0]
 ```
+
+The inputs must be AC-coupled outside the IP, as on a backplane receiver. The preamp terminates each pin in
+50 ohm to its own common-mode divider at 0.76 vdd, and that divider alone sets the pins' bias. The output is
+DC-coupled into a 100 ohm differential load. The tap codes take 1.8 V CMOS levels.
+
+The full-code loop gain follows the ratio of the poly loads rather than their absolute value, because the
+signal pairs run well below their gm peak (the buffer is a 128 um low-threshold pair at 16 uA/um) and the
+bias core sits in moderate inversion, where its current tracks what those pairs need. Over the five locked
+corners and the two crossing rows the both-taps margin spreads about 1 dB.
 
 ## Results
 
