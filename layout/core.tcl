@@ -526,7 +526,7 @@ foreach dac {lf hf} side {left right} sign {-1 1} {
 }
 
 # tails, tap to switches: up on m4, across below the switch row, up again
-foreach dac {lf hf} jog {2.2 1.0} {
+foreach dac {lf hf} jog {2.4 1.0} {
     lassign $tap_range($dac) t1 t2
     lassign $switch_range($dac) s1 s2
     set from [expr {($t1 + $t2) / 2}]

@@ -45,3 +45,6 @@ With the extracted core the headroom row read 21 mV at ss_hot_low, set by the LF
 
 ## Peak frequency after extraction
 The extracted core adds about 17 fF of wiring on each side of S and 20 to 30 fF on each line tap, which the schematic lacks. The combined peak fell by 3.6% at tt (2.555 to 2.464 GHz, bench ac, schematic against extracted), to 2.204 GHz at ss_hot. We took the wiring out of the MIM capacitors at nodes 0, 6 and 8 and shortened the sections to 24.85 ps (1.235 nH), which centres the peak between 2.24 GHz (ss_hot) and 2.74 GHz (ff_cold) on the extracted core.
+
+## Metal 4 spacing after the buffer's mirror grew
+With the buffer's diode at 16 fingers the core grew, and the LF tap's tail jog on metal 4 came to run above the HF tap's jog, 0.2 um apart against the 0.3 um rule (both DRC decks of `signoff run signoff/core.toml`). The LF jog now sits 1.4 um above the HF one, leaving 0.4 um between them.
