@@ -49,7 +49,10 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -53,8 +53,8 @@ Round 1, revision 1
        equalised PRBS7.
      - serious
      - Currents set from equalised peak swings, buffer 25 mS at 0.35 V overdrive, loop gain moved to the taps.
-     - Rows ``function``, ``eye_opening`` and ``eye_mismatch`` (bench ``eye``). The overdriven-input run is
-       not recorded yet.
+     - Rows ``function``, ``eye_opening`` and ``eye_mismatch`` (bench ``eye``), and the overdriven-input run
+       of ``make overdrive``.
    * - Node S pole at 3.7 to 5 GHz.
      - moderate
      - R_S = 100 ohm, buffer input at most 80 fF, 160 fF budget at S.
@@ -62,7 +62,8 @@ Round 1, revision 1
    * - Headroom checked at the wrong corner (S at 1.06 to 1.16 V at ss, 85 C, low passives).
      - moderate
      - Headroom planned at ss, 85 C, low passives, 1.71 V, with S above 1.2 V.
-     - Crossing run outside CI, not run yet (``signoff/pending``).
+     - Row ``headroom`` at every locked corner and crossing row, and ``make crossings``. Revision 3 replaced
+       the floor at S with a rule at the devices (round 2).
    * - The start-up bench could not fail.
      - moderate
      - Start from a forced zero-current state as well as a 1 us ramp and settle within 5%. A reference that

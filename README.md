@@ -27,46 +27,65 @@ corners and the two crossing rows the both-taps margin spreads about 1 dB.
 
 ## Results
 
-Figures come from one whole sign-off run (`signoff run signoff/mamdle.toml`) on the schematic netlists with
-estimated wire loads, made before the core was drawn. Every bench now simulates the extracted core instead,
-and that whole run has not been repeated yet. The ac and loop figures at tt after extraction are compared
-with these in Core layout, under Extracted against schematic. Corners: tt (1.8 V, 27 C),
-ss_cold (1.71 V, -20 C, res and cap high), ss_hot (1.71 V, 85 C, high), ff_cold (1.89 V, -20 C, low).
-Mismatch rows take 10 fixed-seed samples at tt.
+Every figure comes from one CI run (`.ci/run` on a clean clone of commit 549b5e2), which runs
+`signoff run` on each configuration in signoff/. The core (buffer, taps and tail_dacs) is simulated from
+its Magic extraction in every bench, and the other blocks (preamp, line, output, bias) from their
+schematics with estimated wires at the core's ports. signoff's own table calls such a run "on the
+schematic" because some of its cells are schematics, while each run's cells.spice shows "core, extracted by
+Magic". The later commits change no figure's circuit except one metal-4 jog of the LF tap's tail, moved
+0.2 um for a spacing rule.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| function_typical (bit errors, eye bench) | 0 | 0 | | | | met |
-| function (bit errors, eye bench) | 0 | 0 | 0 | 0 | 0 | met |
-| peak_boost (dB) | at least 8 | 10.29 | 10.00 | 10.00 | 10.74 | met |
-| peak_frequency (GHz) | 2.2 to 2.8 | 2.482 | 2.280 | 2.274 | 2.740 | met |
-| lf_secondary_peak (dB) | at least 6 | 7.90 | 9.05 | 9.36 | 6.59 | met |
-| gain_margin_both (dB) | at least 3 | 4.65 | 4.53 | 4.48 | 4.68 | met |
-| gain_margin_lf (dB) | at least 3 | 9.17 | 8.91 | 8.81 | 9.50 | met |
-| gain_margin_hf (dB) | at least 3 | 9.41 | 10.31 | 10.07 | 8.36 | met |
-| settling_both (ns) | at most 5 | 2.00 | 1.81 | 1.82 | 1.85 | met |
-| settling_lf (ns) | at most 5 | 0.96 | 1.03 | 1.03 | 1.22 | met |
-| settling_hf (ns) | at most 5 | 0.80 | 0.90 | 0.91 | 1.05 | met |
-| startup (us) | at most 5 | 0.97 | 1.00 | 0.97 | 0.98 | met |
-| eye_opening (mV) | at least 60 | 121.9 | 124.7 | 156.2 | 91.0 | met |
-| eye_mismatch (mV, 10 samples at tt) | at least 60 | 93.8 to 133.5 | | | | met |
-| gain_margin_mismatch (dB, 10 samples at tt) | at least 3 | 3.86 to 5.87 | | | | met |
-| noise (uV rms, input-referred) | at most 600 | 434 | 407 | 451 | 380 | met |
-| power (mW, with data) | at most 90 | 66.5 | | | | met |
-| s11 (dB) | at most -10 | -20.5 | -19.7 | -18.8 | -17.9 | met |
-| model_agreement (dB) | at most 1 | | | | | not measured, pending (no model yet) |
-| boost_stretch (dB) | at least 12 | 10.29 | 10.00 | 10.00 | 10.74 | stretch, missed |
-| eye_6g_stretch (mV) | at least 40 | 113.5 | 97.1 | 112.1 | 122.2 | stretch, met |
+The first five columns are the locked corners of signoff/mamdle.toml: tt (1.8 V, 27 C), ss_cold (ss,
+1.71 V, -20 C, res and cap high), ss_hot (ss, 1.71 V, 85 C, high), ff_cold (ff, 1.89 V, -20 C, low) and
+ss_hot_low (ss, 1.71 V, 85 C, low). The last two are the crossing rows of signoff/crossings.toml:
+ff_cold_high (ff, 1.89 V, -20 C, high) and ff_hot_low (ff, 1.71 V, 85 C, low). A blank cell is a corner
+where the row is not held.
 
-The tap ratio printed by the loop bench (|a_HF| over |a_LF| at their own -180 degree points) is 0.94 at tt,
-0.84 at ss_cold, 0.86 at ss_hot and 1.07 at ff_cold. The planted start-up fault (`startup_dead`) is caught
-by the startup row, and the planted layout fault (`dac_leg_open`) by LVS of the drawn core. What is not met
-or not built yet is listed in `signoff/pending`, which CI prints.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low | ff_cold_high | ff_hot_low |
+|---|---|---|---|---|---|---|---|---|
+| function_typical (bit errors) | 0 | 0 | | | | | | |
+| function (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| peak_boost (dB) | at least 8 | 10.96 | 9.85 | 9.53 | 11.74 | 9.55 | 11.06 | 10.90 |
+| peak_frequency (GHz) | 2.2 to 2.8 | 2.463 | 2.256 | 2.241 | 2.739 | 2.680 | 2.290 | 2.714 |
+| lf_secondary_peak (dB) | at least 6 | 9.43 | 10.63 | 10.75 | 7.93 | 7.53 | 10.37 | 7.73 |
+| gain_margin_both (dB) | at least 3 | 4.20 | 4.51 | 4.62 | 4.08 | 5.12 | 4.03 | 4.49 |
+| gain_margin_lf (dB) | at least 3 | 8.62 | 8.85 | 8.97 | 8.71 | 9.88 | 8.19 | 9.05 |
+| gain_margin_hf (dB) | at least 3 | 9.40 | 10.55 | 10.48 | 8.26 | 9.29 | 9.89 | 8.59 |
+| settling_both (ns) | at most 5 | 0.85 | 1.23 | 0.91 | 0.78 | 1.28 | 1.40 | 1.47 |
+| settling_lf (ns) | at most 5 | 0.82 | 1.71 | 0.96 | 0.82 | 0.85 | 1.88 | 0.86 |
+| settling_hf (ns) | at most 5 | 0.99 | 1.79 | 1.14 | 1.00 | 0.72 | 2.02 | 0.72 |
+| startup (us) | at most 5 | 1.16 | 1.47 | 1.21 | 1.11 | 1.19 | | |
+| eye_opening (mV) | at least 60 | 122.5 | 98.5 | 126.3 | 122.6 | 98.1 | 111.7 | 77.1 |
+| noise (uV rms, input-referred) | at most 600 | 407 | 373 | 462 | 352 | 518 | 309 | 545 |
+| power (mW, with data) | at most 90 | 58.7 | | | | | | |
+| s11 (dB) | at most -10 | -20.5 | -19.6 | -18.9 | -17.9 | -18.9 | | |
+| headroom (mV, project) | at least 50 | 345 | 285 | 239 | 480 | 159 | 527 | 259 |
+| model_agreement (dB) | at most 1 | | | | | | | not measured, pending (no model yet) |
+| boost_stretch (dB) | at least 12 (stretch) | 10.96 | 9.85 | 9.53 | 11.74 | 9.55 | 11.06 | 10.90 |
+| eye_6g_stretch (mV) | at least 40 (stretch) | 120.9 | 94.4 | 117.5 | 122.0 | 107.6 | | |
+
+The mismatch rows take 10 fixed-seed samples each, in the same run.
+
+| Row | Corner | Limit | Least | Greatest |
+|---|---|---|---|---|
+| eye_mismatch (mV) | tt | at least 60 | 117.3 | 127.0 |
+| gain_margin_mismatch (dB) | tt | at least 3 | 4.01 | 4.62 |
+| boost_mismatch_ss_hot_low (dB, project) | ss_hot_low | at least 8 | 9.18 | 9.81 |
+| gain_margin_mismatch_ff_cold_high (dB, project) | ff_cold_high | at least 3 | 3.84 | 4.63 |
+
+Every row is met at every corner where it is held, except model_agreement, which waits for the model. The
+boost stretch row is missed everywhere (9.53 dB at ss_hot at worst) and the 6 Gb/s eye stretch row is met.
+The drawn core passes DRC, LVS and its own row (signoff/core.toml, full-code tail_dac current over its
+reference). The planted faults are caught: `startup_dead` by the startup row, `vcm_low` (the common-mode
+divider 20% low) by the headroom row, and `dac_leg_open` (one unit of each tail_dac leg left off) by LVS of
+the core. The crossings that are no row, the split-passive cases, 50 mismatch samples of the loop bench, an
+overdriven input and the noise budget at ff_hot_low are recorded in doc/crossings.md. What is not met or not
+built yet is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
-On a fresh machine, from the project's root, the first command installs the Python packages and runs the
-whole circuit's sign-off, and the second runs the tests:
+On a fresh machine, from the project's root, the first command installs the Python packages, draws the core
+and runs the sign-off of every configuration in signoff/, and the second runs the tests:
 
 ```
 make setup signoff
@@ -76,7 +95,8 @@ python3 -m pytest -q tests
 The project needs the machine's `signoff` command, which is its sign-off. It runs every bench at every
 corner, with mismatch where a row asks for it, plants the faults, and holds each figure to the
 specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It also needs
-ngspice 45, the sky130A kit under `PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
+ngspice 45, Magic 8.3, netgen and KLayout, the sky130A kit under `PDK_ROOT`, and Python 3.11 with the
+packages in `requirements.txt`.
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
 
 The core (buffer, taps and tail_dacs) is drawn by Magic from `layout/core.tcl`, and `make build` includes
@@ -84,10 +104,11 @@ The core (buffer, taps and tail_dacs) is drawn by Magic from `layout/core.tcl`, 
 DRC, LVS and its own row, and `make plot` redraws `doc/core_layout.png` with KLayout's Python module
 (`PYTHON_EXE`). Both need the machine's Magic 8.3 and KLayout.
 
-Three runs stay outside CI and write their sections of `doc/crossings.md`, using at most three ngspice runs
+Four runs stay outside CI and write their sections of `doc/crossings.md`, using at most three ngspice runs
 at a time (`RUNJOBS`): `make crossings` (every bench once at each crossing that is no row, and the two
-split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch samples) and `make overdrive`
-(a 1.6 Vpp input, then the normal 400 mVpp). The crossing rows are judged in CI through
+split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch samples), `make overdrive`
+(a 1.6 Vpp input, then the normal 400 mVpp) and `make noise-budget` (the noise bench at ff_hot_low split
+into its terms). The crossing rows are judged in CI through
 `signoff/crossings.toml`.
 
 ## Files
@@ -99,7 +120,7 @@ split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch sam
 | `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, recovery, start-up, headroom), run as the benches' post scripts |
 | `model/channel.py` | the bench channel's element values, which generate `benches/channel.spice` |
 | `layout/` | the core's Magic script and its plot |
-| `runs/` | the runs outside CI (crossings, mismatch, overdrive) and their configurations |
+| `runs/` | the runs outside CI (crossings, mismatch, overdrive, noise budget) and their configurations |
 | `signoff/` | the sign-off configurations (the locked corners, the crossing rows and the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, the channel and the runs, and the planted faults |
 | `doc/` | design review table, design notes, core layout notes and the record of the runs outside CI |

@@ -1,76 +1,77 @@
 # Crossings, mismatch, overdrive and the common-mode fault
 
-This is the record of the runs outside the whole sign-off run: the crossing rows, the project's own rows, the
-crossings that are no row, the gain margin over 50 mismatch samples, the overdriven input and the common-mode
-divider fault. Every figure names its bench, corner and run. All were run on the schematic netlists with
-estimated wire loads, on the first circuit (circuits/ as committed in fe20cf2); the sections written by a
-make target name the circuit they ran on. The make targets run outside CI and are to be run again on the final
-circuit.
+This is the record of the runs beside the whole sign-off: the crossing rows, the project's own rows, the
+crossings that are no row, the gain margin over 50 mismatch samples, the overdriven input, the noise budget
+at ff_hot_low and the common-mode divider fault. Every figure names its bench, corner and run. Every run here
+simulates the extracted core, with the other blocks as schematics and estimated wires at the core's ports.
+
+The sections written by a make target name the commit of circuits/ and layout/ they ran on (3589d9e). The only
+later change to either is in layout/: the LF tap's tail jog on metal 4 moved up by 0.2 um to clear a spacing
+rule. Those runs were not repeated for it.
 
 ## Rows at the crossings
 
-The crossing rows of signoff/crossings.toml, from `signoff sim signoff/crossings.toml ac loop step eye noise
-headroom --corner ff_cold_high,ff_hot_low --samples 0 -j 3`, schematic, first circuit. The limits are the
-specification's, except headroom, which is the project's.
+The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of 549b5e2 (whose
+circuits/ and layout/ equal 3589d9e). The limits are the specification's, except headroom, which is the
+project's.
 
 | Row | Figure | Limit | ff_cold_high | ff_hot_low |
 |---|---|---|---|---|
 | function | eye.bit_errors | at most 0 | 0 | 0 |
-| peak_boost | ac.boost_db | at least 8 dB | 13.11 | 8.483 |
-| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.319 | 2.7 |
-| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 8.609 | 6.214 |
-| gain_margin_both | loop.margin_both_db | at least 3 dB | 3.229 | 6.121 |
-| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 7.529 | 10.91 |
-| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 8.776 | 9.788 |
-| settling_both | step.settle_both_ns | at most 5 ns | 1.785 | 1.322 |
-| settling_lf | step.settle_lf_ns | at most 5 ns | 1.004 | 0.8768 |
-| settling_hf | step.settle_hf_ns | at most 5 ns | 0.8314 | 0.7346 |
-| eye_opening | eye.eye_mv | at least 60 mV | 151.4 | 59.8 (missed) |
-| noise | noise.in_rms_uv | at most 600 uV | 320.2 | 625.7 (missed) |
-| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 13.11 | 8.483 (missed) |
-| headroom | headroom.headroom_mv | at least 50 mV | 424.4 | 108 |
+| peak_boost | ac.boost_db | at least 8 dB | 11.06 | 10.9 |
+| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.29 | 2.714 |
+| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 10.37 | 7.732 |
+| gain_margin_both | loop.margin_both_db | at least 3 dB | 4.034 | 4.486 |
+| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 8.191 | 9.054 |
+| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 9.891 | 8.591 |
+| settling_both | step.settle_both_ns | at most 5 ns | 1.398 | 1.466 |
+| settling_lf | step.settle_lf_ns | at most 5 ns | 1.881 | 0.8551 |
+| settling_hf | step.settle_hf_ns | at most 5 ns | 2.016 | 0.7177 |
+| eye_opening | eye.eye_mv | at least 60 mV | 111.7 | 77.1 |
+| noise | noise.in_rms_uv | at most 600 uV | 309 | 545.2 |
+| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 11.06 (missed) | 10.9 (missed) |
+| headroom | headroom.headroom_mv | at least 50 mV | 527.2 | 259.3 |
 
 The rows that the specification holds at the typical corner alone (function_typical, power, eye_mismatch and
 gain_margin_mismatch) are not in signoff/crossings.toml, since neither crossing is typical.
 
-## Headroom at the locked corners
+## Headroom
 
-The headroom row of signoff/mamdle.toml, from `signoff sim signoff/mamdle.toml headroom --corner C`, schematic,
-first circuit. Each figure is the least Vds less Vdsat (Vsd less |Vdsat| for the bias block's PMOS outputs)
-of its group, in mV; the row takes the least of all.
+The headroom row at every locked corner and crossing row, from the same CI run. Each figure is the least Vds
+less Vdsat (Vsd less |Vdsat| for the bias block's PMOS outputs) of its group, in mV, and the row takes the
+least of all. The least device is PRE1's tail everywhere.
 
 | Corner | headroom_mv | pre | buf | out | daclf | dachf | bias |
 |---|---|---|---|---|---|---|---|
-| tt | 212.2 | 221 | 212.2 | 511.9 | 331.9 | 423.6 | 729.9 |
-| ss_cold | 185.2 | 185.2 | 249.6 | 481.2 | 348.7 | 417.5 | 698.4 |
-| ss_hot | -8.199 (missed) | 85.6 | -8.199 | 332.3 | 124.7 | 234.7 | 588.9 |
-| ff_cold | 376.2 | 376.2 | 432.2 | 713.2 | 514.1 | 592.8 | 849.9 |
-| ss_hot_low | -139.7 (missed) | -53.61 | -139.7 | 204.8 | -46.49 | 75.68 | 431 |
+| tt | 344.8 | 344.8 | 519.7 | 559.2 | 493.7 | 570.5 | 838.7 |
+| ss_cold | 284.7 | 284.7 | 489.8 | 514.1 | 465.5 | 524.7 | 777.8 |
+| ss_hot | 239.4 | 239.4 | 351.9 | 411.7 | 345.3 | 431.9 | 735.1 |
+| ff_cold | 479.9 | 479.9 | 675.8 | 733.1 | 636.5 | 706 | 934 |
+| ss_hot_low | 159.2 | 159.2 | 205.2 | 284 | 197.7 | 308.3 | 633.8 |
+| ff_cold_high | 527.2 | 527.2 | 768.1 | 807.4 | 723.9 | 779.6 | 996.5 |
+| ff_hot_low | 259.3 | 259.3 | 349.4 | 392.1 | 314.5 | 415.3 | 688.5 |
 
-At tt the copies' Vds less Vdsat agree with the real devices' own Vdsat, read from the schematic by name, to
-0.1 mV (buffer tail 212.2 mV, PRE1 tail 221.0 mV, output tail 511.9 mV).
+## Mismatch rows
 
-## Mismatch rows of the project
+Ten fixed-seed samples each, from the same CI run.
 
-Ten fixed-seed samples each, schematic, first circuit.
-
-| Row | Run | Limit | No mismatch | Least | Greatest | Sigma |
-|---|---|---|---|---|---|---|
-| boost_mismatch_ss_hot_low (ac.boost_db) | `signoff sim signoff/mamdle.toml ac --corner ss_hot_low --samples 10` | at least 8 dB | 7.234 | 6.993 (missed) | 7.376 | 0.109 |
-| gain_margin_mismatch_ff_cold_high (loop.margin_both_db) | `signoff sim signoff/crossings.toml loop --corner ff_cold_high --samples 10` | at least 3 dB | 3.229 | 2.016 (missed) | 5.128 | 0.821 |
-
-Four of the ten margin samples at ff_cold_high are under 3 dB.
+| Row | Figure | Limit | Least | Greatest | Sigma |
+|---|---|---|---|---|---|
+| boost_mismatch_ss_hot_low (project) | ac.boost_db at ss_hot_low | at least 8 dB | 9.179 | 9.805 | 0.191 |
+| gain_margin_mismatch_ff_cold_high (project) | loop.margin_both_db at ff_cold_high | at least 3 dB | 3.838 | 4.626 | 0.248 |
+| gain_margin_mismatch | loop.margin_both_db at tt | at least 3 dB | 4.009 | 4.623 | 0.188 |
+| eye_mismatch | eye.eye_mv at tt | at least 60 mV | 117.3 | 127.0 | 3.19 |
 
 ## Crossings that are no row
 
 `make crossings` runs the benches ac, loop, step, noise, s11, startup, headroom and eye once at each case. The
-skewed corners run at both supplies, since neither is worst for every figure: on this circuit the low supply
-gives the least boost, headroom and eye (sf at -20 C) and the high one the least gain margin (fs at -20 C).
-signoff's corners tie res and cap together, so the two split-passive cases run through runs/crossings.py on the
-deck that signoff sim built at ss_hot_low and ff_cold_high, with the kit's capacitance files of the other
-corner swapped in, under signoff's .spiceinit, with the same post scripts. Run that way with nothing swapped,
-the ac deck at ss_hot_low gives signoff sim's own figures to the last digit (7.234 dB, 2.677 GHz, 6.074 dB).
-"(missed)" marks a figure outside a row that holds at every corner.
+skewed corners run at both supplies, since neither is worst for every figure: the low supply gives the least
+headroom and boost, and the high one the least gain margin. signoff's corners tie res and cap together, so
+the two split-passive cases run through runs/crossings.py on the deck that signoff sim built at ss_hot_low
+and ff_cold_high, with the kit's capacitance files of the other corner swapped in, under signoff's
+.spiceinit, with the same post scripts. Run that way with nothing swapped, the ac deck at ss_hot_low gave
+signoff sim's own figures to the last digit (checked on the first circuit). "(missed)" would mark a figure outside a row that holds at
+every corner; none is.
 
 <!-- begin: generated by runs/crossings.py, do not edit -->
 Circuit: circuits/ and layout/ as committed in 3589d9e, extracted core netlists. Every column is one run of each bench at that case, with no mismatch.
@@ -196,24 +197,19 @@ Run: signoff sim signoff/crossings.toml noise --corner ff_hot_low, then the same
 ## Common-mode divider 20% low
 
 The inputs are AC-coupled outside the IP, so the preamp's common-mode divider alone sets the input pins' bias
-and PRE1's input common mode. tests/faults/vcm_low.patch shortens the divider's bottom resistor from 112 um to
-58.6 um, which sets the ratio 20% low (0.575 of vdd against 0.719 at tt, from a divider alone at tt). On a copy
-of the project with the patch applied by `patch -p1`, `signoff sim signoff/mamdle.toml headroom` at the locked
-corners and `signoff sim signoff/crossings.toml headroom` at the crossing rows gave, schematic, first circuit:
+and PRE1's input common mode. tests/faults/vcm_low.patch shortens the divider's bottom resistor from 137.5 um
+to 66.7 um, which sets the ratio 20% low (about 0.61 of vdd against 0.76). On a copy of the project with the
+patch applied by `patch -p1` and the layout rebuilt, `signoff sim signoff/mamdle.toml headroom --corner C`
+gave, with the extracted core:
 
-| Corner | headroom_mv clean | headroom_mv with the fault | PRE1 tail (XMt1) with the fault | Caught |
-|---|---|---|---|---|
-| tt | 212.2 | 9.225 | 9.225 | yes |
-| ss_cold | 185.2 | -11.15 | -11.15 | yes |
-| ss_hot | -8.199 | -93.1 | -93.1 | already missed clean |
-| ff_cold | 376.2 | 143.9 | 143.9 | no |
-| ss_hot_low | -139.7 | -167.5 | -167.5 | already missed clean |
-| ff_cold_high | 424.4 | 189.3 | 189.3 | no |
-| ff_hot_low | 108 | -33.04 | -33.04 | yes |
+| Corner | headroom_mv clean | headroom_mv with the fault | Caught |
+|---|---|---|---|
+| tt | 344.8 | 114.9 | no |
+| ss_cold | 284.7 | 69.12 | no |
+| ss_hot | 239.4 | 26.59 | yes |
+| ff_cold | 479.9 | 234.1 | no |
+| ss_hot_low | 159.2 | -37.64 | yes |
 
-The least device with the fault is PRE1's tail (XMt1) at every corner; PRE2's tail keeps 40.5 mV or more. At
-tt the other benches barely move with the fault (same commands on the patched copy against the clean project):
-boost 10.24 against 10.29 dB, margin 4.658 against 4.646 dB, noise 445.7 against 434.2 uV, S11 -20.59 against
--20.51 dB, eye 118.2 against 121.9 mV, power 65.05 against 66.49 mW. The headroom row alone sees it, cleanly
-at tt, ss_cold and ff_hot_low, so signoff/mamdle.toml plants it as the fault vcm_low with fails =
-"spec:headroom".
+The least device with the fault is PRE1's tail. The headroom row catches it at the two hot slow corners, so
+signoff/mamdle.toml plants it as the fault vcm_low with fails = "spec:headroom", and CI reports it caught.
+The crossing rows and the other benches were not run with the fault on this circuit.

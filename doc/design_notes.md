@@ -25,7 +25,7 @@ The first circuit met every row at the four corners of the first lock, but its f
 
 - **Attempt 1, tap current alone.** We scaled both taps' reference currents from 0.7 to 2.5 times. At ss_hot_low the margin stayed near 7 dB at every setting, because the buffer's tail was in triode (0.14 V against a Vdsat of 0.28 V) and every extra milliamp in R_S pulled node S, and with it the buffer's source, further down. Current is no lever there until the tail has room.
 - **Attempt 2, a wide low-threshold buffer.** The 64 um buffer pair ran at 70 uA/um, at the top of its gm curve, where its gm moves with barely 0.15 of the power of its current. We made it nfet_01v8_lvt, 128 um at 16 uA/um, and cut its tail to 4.2 mA from a mirror at 6.25 uA/um. The margin spread fell to 1.8 dB and the buffer's tail kept 0.17 V above Vdsat at ss_hot_low. The larger gate capacitance at S lowered the combined peak by 4%, so the sections went back to 25 ps. PRE1's and PRE2's tails then were the ones in triode at ss_hot_low, so their mirror runs at a third of the old current density, PRE2 became low-threshold and the input common mode rose from 0.72 to 0.76 of vdd.
-- **Attempt 3, the reference's inversion level.** What remained was a pattern the short-channel reference caused: its current rose only as R^-0.7 and fell too far at -20 C, so the low-resistance and cold corners had too little loop gain. A K = 4 core at W/L = 16 and 88 uA sits in moderate inversion, where its current follows the wide pairs' gm more closely. The full-code margin now spreads 1.07 dB (4.00 dB at ff_cold_high to 5.07 dB at ss_hot_low) and the boost 2.2 dB (9.68 to 11.87 dB). The tap currents were raised 1.3 times to place that window.
+- **Attempt 3, the reference's inversion level.** What remained was a pattern the short-channel reference caused: its current rose only as R^-0.7 and fell too far at -20 C, so the low-resistance and cold corners had too little loop gain. A K = 4 core at W/L = 16 and 88 uA sits in moderate inversion, where its current follows the wide pairs' gm more closely. The full-code margin then spread 1.07 dB (4.00 dB at ff_cold_high to 5.07 dB at ss_hot_low) and the boost 2.2 dB (9.68 to 11.87 dB), on the schematic with an own driver at the same corners as signoff. The tap currents were raised 1.3 times to place that window. On the final extracted core the CI run gives 4.03 to 5.12 dB of margin and 9.53 to 11.74 dB of boost over the five locked corners and the two crossing rows.
 
 ## Reference mismatch
 With the moderate-inversion core at L = 0.5, ten mismatch samples at tt gave loop margins from 3.32 to 4.93 dB against 4.10 dB nominal. The reference current itself spread 7% (one sigma, 30 samples), and every loop current follows it. Doubling the NMOS core's L and W cut that to 5%. The PMOS mirror then dominated, and at L = 2 the sigma was 2.0%, but the PMOS threshold at L = 2 left the core no headroom at ss_cold, where it settled at 9 uA with the start-up branch still injecting. At L = 1 the reference starts at every corner (1.24 us at worst) and its sigma is 2.3%. Ten samples now give 3.80 to 4.51 dB at tt and 3.55 to 4.49 dB at ff_cold_high (bench loop, schematic, own driver).
