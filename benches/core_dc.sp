@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * REFERENCES
 iblf vdd iblfm 100u
 ibhf vdd ibhfm 100u
-ibbuf vdd ib_buf 100u
+ibbuf vdd ib_buf 400u
 vmlf iblfm ib_lf 0
 vmhf ibhfm ib_hf 0
 

@@ -52,9 +52,11 @@ Gate and reference wires leave each row on m2 bars and turn into m3 wires in a c
 
 | Corner | dac_full_scale |
 |---|---|
-| tt | 16.04 |
-| ss_hot_low | 15.74 |
-| ff_cold | 16.31 |
+| tt | 16.06 |
+| ss_hot_low | 15.84 |
+| ff_cold | 16.30 |
+
+These are from the CI run of 549b5e2 (`signoff run signoff/core.toml`, extracted).
 
 The planted fault `dac_leg_open` drops the first unit of every leg from its leg bar, and LVS reports the mismatch.
 
