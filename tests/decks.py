@@ -194,6 +194,24 @@ def startup_deck():
     return write_deck("post_startup", "* post startup test deck", "\n".join(lines))
 
 
+def _line_body(points, period, bits, writes):
+    """A PWL source through a delaying 50 ohm line into its load, run for the given bits."""
+    return "\n".join([
+        "vs src 0 pwl(",
+        pwl(points),
+        "+ )",
+        "rs src in 50",
+        f"t1 in 0 out 0 z0=50 td={EYE_DELAY_BITS * period:g}",
+        "rl out 0 50",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {bits * period:g} 0 5p",
+        "set filetype=binary",
+        *writes,
+        ".endc",
+    ])
+
+
 def overdrive_deck():
     """The eye test deck at OVERDRIVE_SWING for OVERDRIVE_SWITCH bits, then at EYE_SWING."""
     period = 1 / 5e9
@@ -204,22 +222,7 @@ def overdrive_deck():
     for index in range(1, bits.size):
         if levels[index] != levels[index - 1]:
             points += [(index * period, levels[index - 1]), (index * period + EYE_EDGE, levels[index])]
-    stop = bits.size * period
-    body = "\n".join([
-        "vs src 0 pwl(",
-        pwl(points),
-        "+ )",
-        "rs src in 50",
-        f"t1 in 0 out 0 z0=50 td={EYE_DELAY_BITS * period:g}",
-        "rl out 0 50",
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {stop:g} 0 5p",
-        "set filetype=binary",
-        "let vout = v(out)",
-        "write overdrive.raw vout",
-        ".endc",
-    ])
+    body = _line_body(points, period, bits.size, ["let vout = v(out)", "write overdrive.raw vout"])
     return write_deck("post_overdrive", "* post overdrive test deck at 5 Gb/s", body)
 
 
@@ -231,24 +234,8 @@ def eye_deck(rate):
         if bits[index] != bits[index - 1]:
             level = EYE_SWING if bits[index] else -EYE_SWING
             points += [(index * period, -level), (index * period + EYE_EDGE, level)]
-    stop = bits.size * period
-    body = "\n".join([
-        "vs src 0 pwl(",
-        pwl(points),
-        "+ )",
-        "rs src in 50",
-        f"t1 in 0 out 0 z0=50 td={EYE_DELAY_BITS * period:g}",
-        "rl out 0 50",
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {stop:g} 0 5p",
-        "set filetype=binary",
-        "let vout = v(out)",
-        "write eye.raw vout",
-        "let vout = -v(out)",
-        "write eye_inverted.raw vout",
-        ".endc",
-    ])
+    body = _line_body(points, period, bits.size, ["let vout = v(out)", "write eye.raw vout",
+                                                  "let vout = -v(out)", "write eye_inverted.raw vout"])
     return write_deck(f"post_eye_{rate / 1e9:g}g", f"* post eye test deck at {rate / 1e9:g} Gb/s", body)
 
 
