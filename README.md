@@ -27,13 +27,12 @@ corners and the two crossing rows the both-taps margin spreads about 1 dB.
 
 ## Results
 
-Every figure comes from one CI run (`.ci/run` on a clean clone of commit 549b5e2), which runs
-`signoff run` on each configuration in signoff/. The core (buffer, taps and tail_dacs) is simulated from
-its Magic extraction in every bench, and the other blocks (preamp, line, output, bias) from their
-schematics with estimated wires at the core's ports. signoff's own table calls such a run "on the
+Every figure comes from one CI run (`.ci/run` on a clean clone of commit 542a7ec, 1228 s on 8 cores),
+which runs `signoff run` on each configuration in signoff/. The core (buffer, taps and tail_dacs) is
+simulated from its Magic extraction in every bench, and the other blocks (preamp, line, output, bias) from
+their schematics with estimated wires at the core's ports. signoff's own table calls such a run "on the
 schematic" because some of its cells are schematics, while each run's cells.spice shows "core, extracted by
-Magic". The later commits change no figure's circuit except one metal-4 jog of the LF tap's tail, moved
-0.2 um for a spacing rule.
+Magic".
 
 The first five columns are the locked corners of signoff/mamdle.toml: tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -20 C, res and cap high), ss_hot (ss, 1.71 V, 85 C, high), ff_cold (ff, 1.89 V, -20 C, low) and
@@ -76,7 +75,7 @@ The mismatch rows take 10 fixed-seed samples each, in the same run.
 Every row is met at every corner where it is held, except model_agreement, which waits for the model. The
 boost stretch row is missed everywhere (9.53 dB at ss_hot at worst) and the 6 Gb/s eye stretch row is met.
 The drawn core passes DRC, LVS and its own row (signoff/core.toml, full-code tail_dac current over its
-reference). The planted faults are caught: `startup_dead` by the startup row, `vcm_low` (the common-mode
+reference, 15.84 at worst at ss_hot_low against 15.2 to 17.2). The planted faults are caught: `startup_dead` by the startup row, `vcm_low` (the common-mode
 divider 20% low) by the headroom row, and `dac_leg_open` (one unit of each tail_dac leg left off) by LVS of
 the core. The crossings that are no row, the split-passive cases, 50 mismatch samples of the loop bench, an
 overdriven input and the noise budget at ff_hot_low are recorded in doc/crossings.md. What is not met or not

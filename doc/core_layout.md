@@ -56,7 +56,7 @@ Gate and reference wires leave each row on m2 bars and turn into m3 wires in a c
 | ss_hot_low | 15.84 |
 | ff_cold | 16.30 |
 
-These are from the CI run of 549b5e2 (`signoff run signoff/core.toml`, extracted).
+These are from the CI run of 542a7ec (`signoff run signoff/core.toml`, extracted).
 
 The planted fault `dac_leg_open` drops the first unit of every leg from its leg bar, and LVS reports the mismatch.
 

@@ -11,8 +11,8 @@ rule. Those runs were not repeated for it.
 
 ## Rows at the crossings
 
-The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of 549b5e2 (whose
-circuits/ and layout/ equal 3589d9e). The limits are the specification's, except headroom, which is the
+The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of 542a7ec. A CI
+run of 549b5e2, whose circuits/ and layout/ equal 3589d9e, gave the same figures in every row. The limits are the specification's, except headroom, which is the
 project's.
 
 | Row | Figure | Limit | ff_cold_high | ff_hot_low |
