@@ -25,19 +25,15 @@ class _Parser(argparse.ArgumentParser):
         raise MeasureError(message)
 
 
+def _checked(path, function, *arguments):
+    try:
+        return function(*arguments)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
 def _measure(path, names, function):
-    traces = read(path, names)
-    try:
-        return function(traces)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from error
-
-
-def _measure_names(path, names, function):
-    try:
-        return function(names)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from error
+    return _checked(path, function, read(path, names))
 
 
 # BENCHES
@@ -143,7 +139,7 @@ def bench_startup(folder, options):
 def bench_headroom(folder, options):
     path = folder / "headroom.raw"
     stored = rawfile.names(path)
-    found = _measure_names(path, stored, headroom.copies)
+    found = _checked(path, headroom.copies, stored)
 
     # Every trace is read, so that a damaged one fails even where no figure rests on it
     traces = read(path, stored)

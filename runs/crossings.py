@@ -98,11 +98,11 @@ def collect_split(name, bench, settings):
     return records.check_figures(OUT / "split" / name / bench, WANTED[bench])
 
 
-def table(results, failures, kind):
+def table(results, failures, kind, identity):
     rows = records.binding_rows(ROOT / CONFIG)
     cases = [*CROSSINGS, *SPLITS]
     lines = [
-        f"Circuit: {records.circuit_identity()}, {kind} netlists. Every column is one run of each bench at that "
+        f"Circuit: {identity}, {kind} netlists. Every column is one run of each bench at that "
         "case, with no mismatch.",
         "",
         "| Case | Transistors, supply, temperature, passives | Run |",
@@ -144,8 +144,14 @@ def main(argv=None):
         shutil.rmtree(OUT, ignore_errors=True)
         OUT.mkdir(parents=True)
         # signoff sim exits with 1 when a row is missed as well, so a run counts by its figures alone
+        (OUT / "circuit.txt").write_text(records.circuit_identity())
         run_signoff(options.j)
     kind = records.netlist_kind(OUT / "sim")
+
+    # A collected table names the circuit that the runs were made on, not the one checked out now
+    if not (OUT / "circuit.txt").is_file():
+        raise RunError(f"{OUT}/circuit.txt is missing, so the circuit of these runs is unknown")
+    identity = (OUT / "circuit.txt").read_text().strip()
 
     results, failures = {}, {}
     for bench in BENCHES:
@@ -163,17 +169,8 @@ def main(argv=None):
             except (RunError, subprocess.TimeoutExpired, OSError) as error:
                 failures[futures[future]] = str(error)
 
-    records.replace_section("runs/crossings.py", table(results, failures, kind))
-    if failures:
-        print(f"crossings: {len(failures)} runs failed; see {OUT}", file=sys.stderr)
-        return 1
-    print(f"crossings: {len(results)} runs recorded in {records.DOC.relative_to(ROOT)}")
-    return 0
+    return records.record("runs/crossings.py", table(results, failures, kind, identity), f"{len(results)} runs", len(failures))
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(records.command("crossings", main))

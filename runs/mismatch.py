@@ -59,14 +59,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     run(options.j)
     nominal, samples = collect()
-    records.replace_section("runs/mismatch.py", section(nominal, samples, records.netlist_kind(OUT)))
-    print(f"mismatch: {SAMPLES} samples recorded in {records.DOC.relative_to(ROOT)}")
-    return 0
+    return records.record("runs/mismatch.py", section(nominal, samples, records.netlist_kind(OUT)), f"{SAMPLES} samples")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(records.command("mismatch", main))

@@ -129,16 +129,10 @@ def section(total, shares, kind):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.parse_args(argv)
-    try:
-        folder = run()
-        total, shares = budget(folder)
-        records.replace_section("runs/noise_budget.py", section(total, shares, records.netlist_kind(OUT)))
-    except (RunError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"noise-budget: {error}", file=sys.stderr)
-        return 1
-    print("noise-budget: recorded in doc/crossings.md")
-    return 0
+    folder = run()
+    total, shares = budget(folder)
+    return records.record("runs/noise_budget.py", section(total, shares, records.netlist_kind(OUT)), "the budget")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(records.command("noise_budget", main))

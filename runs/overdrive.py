@@ -76,17 +76,8 @@ def main(argv=None):
             lines.append(f"| {bench}.{name}: {WORDS[name]} | " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "Runs that failed:", "", *failures]
-    records.replace_section("runs/overdrive.py", "\n".join(lines))
-    if failures:
-        print(f"overdrive: {len(failures)} runs failed; see {OUT}", file=sys.stderr)
-        return 1
-    print(f"overdrive: recorded in {records.DOC.relative_to(ROOT)}")
-    return 0
+    return records.record("runs/overdrive.py", "\n".join(lines), "the runs", len(failures))
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"overdrive: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(records.command("overdrive", main))

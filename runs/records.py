@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -108,6 +109,26 @@ def replace_section(name, text, path=DOC):
     head, rest = doc.split(begin)
     _, tail = rest.split(end)
     Path(path).write_text(f"{head}{begin}\n{text.strip()}\n{end}{tail}")
+
+
+def record(script, text, what, failures=0):
+    """Write the script's section of the doc and report, exiting 1 where any of its runs failed."""
+    replace_section(script, text)
+    name = Path(script).stem
+    if failures:
+        print(f"{name}: {failures} runs failed; see build/", file=sys.stderr)
+        return 1
+    print(f"{name}: {what} recorded in {DOC.relative_to(ROOT)}")
+    return 0
+
+
+def command(name, main):
+    """Run a script's main, turning the failures that it expects into a message and exit code 1."""
+    try:
+        return main()
+    except (RunError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
 
 
 def number(value):
