@@ -13,7 +13,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT := build/layout/core.gds
 
-.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget clean
+.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget model-budget touchstone clean
 
 all: build test
 
@@ -72,6 +72,15 @@ overdrive: build
 
 noise-budget: build
 	$(PYTHON) runs/noise_budget.py
+
+model-budget: build
+	$(PYTHON) runs/model_budget.py -j $(RUNJOBS)
+
+# Generated two-ports of the model at tt for every code pair, in build/touchstone (not committed)
+touchstone: build
+	rm -rf build/touchstone
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/touchstone/sim
+	$(PYTHON) -m model.touchstone build/touchstone/sim/spec/model/tt tt build/touchstone
 
 clean:
 	rm -rf build
