@@ -13,7 +13,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT := build/layout/core.gds
 
-.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget model-budget touchstone clean
+.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget model-budget touchstone datasheet clean
 
 all: build test
 
@@ -75,6 +75,10 @@ noise-budget: build
 
 model-budget: build
 	$(PYTHON) runs/model_budget.py -j $(RUNJOBS)
+
+# The datasheet's curves and tables, drawn from a whole signoff run (make signoff or CI)
+datasheet:
+	$(PYTHON) -m model.datasheet build/signoff doc
 
 # Generated two-ports of the model at tt for every code pair, in build/touchstone (not committed)
 touchstone: build

@@ -12,6 +12,8 @@ from model import eye, noise
 from model.blocks import CODES, CORE_PORTS, FULL, LINE_PORTS, ModelError, port_currents
 from model.filter import Blocks, F_REF, SECONDARY_BAND, boost, describe, margin, nodal_s21, secondary, terms
 
+REFERENCE = 100.0  # ohm, differential, of S11 and S22
+
 
 def _same_grid(frequency, other, path):
     if frequency.shape != other.shape or not np.allclose(frequency, other, rtol=1e-9):
@@ -104,7 +106,7 @@ def figures(folder, splits=()):
             ("transistor_boost_db", real_boost), ("peak_error_mhz", abs(model_peak - real_peak) / 1e6),
             ("model_peak_ghz", model_peak / 1e9), ("transistor_peak_ghz", real_peak / 1e9)]
     nodal_boost, _ = ac.boost(blocks.frequency, nodal_s21(blocks, FULL, FULL), f_ref=F_REF)
-    out.append(("reverse_paths_db", nodal_boost - model_boost))
+    out.append(("nodal_check_db", nodal_boost - model_boost))
 
     # other code pairs run on the whole circuit
     for lf, hf in bench.WHOLE_CODES[1:]:
@@ -120,8 +122,6 @@ def figures(folder, splits=()):
     out += [("model_margin_both_db", margin(full)), ("model_margin_lf_db", margin(terms(blocks, FULL, 0))),
             ("model_margin_hf_db", margin(terms(blocks, 0, FULL)))]
     pairs = np.array([[terms(blocks, lf, hf).s21() for hf in CODES] for lf in CODES])
-    boosts = np.array([[ac.boost(blocks.frequency, h, f_ref=F_REF)[0] for h in row] for row in pairs])
-    out += [("model_boost_least_db", float(boosts.min())), ("model_boost_code_0_db", float(boosts[0, 0]))]
 
     # error budget terms
     out += [(f"term_{name}", value) for name, value in describe(full, model_peak).items()]
@@ -148,8 +148,8 @@ def figures(folder, splits=()):
 
     np.savez_compressed(
         folder / "model.npz", frequency=blocks.frequency, s21=pairs, s21_channel=channel.s21(),
-        s11=(blocks.pre_input - 100) / (blocks.pre_input + 100),
-        s22=(1 / blocks.out_port - 100) / (1 / blocks.out_port + 100),
+        s11=(blocks.pre_input - REFERENCE) / (blocks.pre_input + REFERENCE),
+        s22=(1 / blocks.out_port - REFERENCE) / (1 / blocks.out_port + REFERENCE),
         whole_codes=np.array(bench.WHOLE_CODES),
         whole_s21=np.array([transistor_s21(folder, lf, hf)[1] for lf, hf in bench.WHOLE_CODES]))
     return out

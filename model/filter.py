@@ -58,12 +58,12 @@ class Terms:
     S21 = 2 A_pre (g_b R_T) l_8(f) A_out / (1 + ...). Scalars are magnitudes at F_REF, shapes are the rest.
     """
     frequency: np.ndarray
-    gb_rt: float                # buffer gm times the line's transresistance to its far end
+    gb_rt: float                # far-end line voltage per volt at S: buffer gm times the line's transresistance
     gt_rs_lf: float             # tap gm times R_S
     gt_rs_hf: float
     r_s: float
-    line_lf: np.ndarray         # g_b Z_80 / g_b R_T: line delay and loss, buffer pole
-    line_hf: np.ndarray         # g_b Z_60 / g_b R_T
+    line_lf: np.ndarray         # the same at every frequency over g_b R_T: line delay and loss, buffer pole
+    line_hf: np.ndarray         # node 6 likewise
     node_s: np.ndarray          # Z_S / R_S: the R_S C_S pole
     tap_lf: np.ndarray          # g_t / |g_t(F_REF)|
     tap_hf: np.ndarray
@@ -97,27 +97,27 @@ def terms(blocks, lf, hf, channel=False):
     z_s = 1 / (y[:, S, S] + blocks.pre_admittance)
 
     # line loaded by the buffer drains, the tap gates and the output stage
-    loads = np.zeros_like(blocks.line)
-    loads[:, N0, N0] = y[:, L0, L0]
-    loads[:, N6, N6] = y[:, L6, L6]
-    loads[:, N8, N8] = y[:, L8, L8] + blocks.out_admittance
-    z_line = np.linalg.inv(blocks.line + loads)
+    loaded = blocks.line + y[:, L0:, L0:]
+    loaded[:, N8, N8] += blocks.out_admittance
+    z_line = np.linalg.inv(loaded)
 
-    g_b = -y[:, L0, S]
+    # the line's voltages per volt at S: driven by the buffer, and by S through the taps' gate-drain capacitance
+    line = np.einsum("fij,fj->fi", z_line, -y[:, L0:, S])
+    gb_rt = _reference(f, line[:, N8])
+
     g_lf, g_hf = -y[:, S, L8], -y[:, S, L6]
-    gb_rt = _reference(f, g_b * z_line[:, N8, N0])
     r_s = _reference(f, z_s)
     scale_lf, scale_hf = _reference(f, g_lf), _reference(f, g_hf)
     return Terms(frequency=f, gb_rt=gb_rt, gt_rs_lf=scale_lf * r_s, gt_rs_hf=scale_hf * r_s, r_s=r_s,
-                 line_lf=g_b * z_line[:, N8, N0] / gb_rt, line_hf=g_b * z_line[:, N6, N0] / gb_rt,
+                 line_lf=line[:, N8] / gb_rt, line_hf=line[:, N6] / gb_rt,
                  node_s=z_s / r_s, tap_lf=g_lf / scale_lf, tap_hf=g_hf / scale_hf,
-                 cgd=z_s * y[:, S, L0] * z_line[:, N0, N0] * g_b,
+                 cgd=z_s * y[:, S, L0] * line[:, N0],
                  pre=blocks.pre_norton_channel if channel else blocks.pre_norton,
                  pin=blocks.pin_channel if channel else blocks.pin, out=blocks.out_gain)
 
 
 def nodal_s21(blocks, lf, hf):
-    """S21 from the whole admittance matrix, with every reverse path: a check on the loop equation."""
+    """S21 from the whole admittance matrix solved at once: a check on the loop equation's algebra."""
     y = np.array(blocks.core_matrix(lf, hf), copy=True)
     y[:, S, S] += blocks.pre_admittance
     y[:, L0:, L0:] += blocks.line

@@ -4,9 +4,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from model.bench import REFERENCE
 from model.blocks import CODES, ModelError
-
-REFERENCE = 100.0  # ohm, differential, as the ac bench's source and load
 
 
 def network(data, lf, hf):

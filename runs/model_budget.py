@@ -27,12 +27,13 @@ SPLIT_FIGURES = {"boost_db": "ac.boost_db", "peak_ghz": "ac.peak_ghz", "margin_d
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run(config, corner):
+def run(config, corner, collect=False):
     out = OUT / corner
-    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out.relative_to(ROOT))]
-    print("model-budget: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=30 * 60)
-    (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
+    if not collect:
+        command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out.relative_to(ROOT))]
+        print("model-budget: " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=30 * 60)
+        (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
     folder = out / "spec" / "model" / corner
     printed = {}
     log = folder / "command.log"
@@ -71,12 +72,21 @@ def table(header, rows):
 def main():
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("-j", type=int, default=3, help="signoff sim runs at a time")
+    parser.add_argument("--collect", action="store_true", help="write the budget from the runs already in build/")
     options = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
 
+    # the circuit that the runs were made on, kept beside them for --collect
+    identity = OUT / "circuit.txt"
+    if options.collect:
+        if not identity.is_file():
+            raise RunError(f"{identity} is missing, so the runs in build/ cannot be named")
+    else:
+        identity.write_text(records.circuit_identity() + "\n")
+
     cases = [(config, corner) for config, corners in CASES for corner in corners]
     with ThreadPoolExecutor(options.j) as pool:
-        results = dict(zip([corner for _, corner in cases], pool.map(lambda case: run(*case), cases)))
+        results = dict(zip([corner for _, corner in cases], pool.map(lambda case: run(*case, options.collect), cases)))
 
     try:
         full = {corner: terms(load(folder), FULL, FULL) for corner, (folder, _) in results.items()}
@@ -89,12 +99,16 @@ def main():
     # AGREEMENT
     rows = [[corner, f"{figures[c]['model_boost_db']:.2f}", f"{figures[c]['transistor_boost_db']:.2f}",
              f"{figures[c]['boost_error_db']:.3f}", f"{figures[c]['model_peak_ghz']:.3f}",
-             f"{figures[c]['transistor_peak_ghz']:.3f}", f"{figures[c]['model_margin_both_db']:.2f}",
+             f"{figures[c]['transistor_peak_ghz']:.3f}", f"{figures[c]['s21_error_0_0_db']:.2f}",
+             f"{figures[c]['s21_error_8_8_db']:.2f}", f"{figures[c]['model_margin_both_db']:.2f}",
+             f"{figures[c]['model_margin_lf_db']:.2f}", f"{figures[c]['model_margin_hf_db']:.2f}",
              f"{figures[c]['model_noise_uv']:.0f}", f"{figures[c]['transistor_noise_uv']:.0f}",
              f"{figures[c]['model_eye_prbs7_5g_mv']:.1f}", f"{figures[c]['model_eye_prbs15_5g_mv']:.1f}",
              f"{figures[c]['model_eye_prbs15_6g_mv']:.1f}"] for corner in names for c in [corner]]
     agreement = table(["Corner", "Boost, model (dB)", "Boost, transistors (dB)", "boost_error_db",
-                       "Peak, model (GHz)", "Peak, transistors (GHz)", "Margin, model (dB)", "Noise, model (uV)",
+                       "Peak, model (GHz)", "Peak, transistors (GHz)", "S21 error, codes 0 (dB)",
+                       "S21 error, codes 8 (dB)", "Margin at S, both (dB)", "Margin at S, LF (dB)",
+                       "Margin at S, HF (dB)", "Noise, model (uV)",
                        "Noise, transistors (uV)", "Eye PRBS7 5 Gb/s, model (mV)", "Eye PRBS15 5 Gb/s, model (mV)",
                        "Eye PRBS15 6 Gb/s, model (mV)"], rows)
 
@@ -138,7 +152,7 @@ def main():
                                f"{recorded[case][figure]:.3f}", f"{predicted - recorded[case][figure]:+.3f}"])
     split_table = table(["Case", "Model", "Figure", "Model", "Recorded run", "Model less run"], split_rows)
 
-    circuit = records.circuit_identity()
+    circuit = identity.read_text().strip()
     text = "\n\n".join([
         f"Circuit: {circuit}. Each corner is one run of `signoff sim` of the model bench (extracted core); "
         f"the transistor figures are the whole-circuit AC and .noise run inside that bench.",

@@ -6,6 +6,7 @@ from decks import ROOT
 
 sys.path.insert(0, str(ROOT / "runs"))
 import crossings  # noqa: E402
+import model_budget  # noqa: E402
 import noise_budget  # noqa: E402
 import records  # noqa: E402
 
@@ -97,3 +98,19 @@ def test_noise_terms_without_total_refused(tmp_path):
     write_budget_case(tmp_path, terms=TERMS.replace("inoise_total = 5.0e-04\n", ""))
     with pytest.raises(records.RunError, match="no inoise_total"):
         noise_budget.budget(tmp_path)
+
+
+def test_recorded_split_runs_read():
+    found = model_budget.recorded_splits()
+    assert set(found) == set(model_budget.SPLITS)
+    assert all(len(figures) == len(model_budget.SPLIT_FIGURES) for figures in found.values())
+
+
+def test_split_headers_flip_the_capacitance(tmp_path):
+    from model.blocks import Corner, split_headers
+    header = tmp_path / "header.spice"
+    header.write_text(DECK)
+    headers = split_headers(Corner("ss_hot_low", 1.71, 85, header, header, tmp_path))
+    assert list(headers) == ["cap_high"]
+    text = headers["cap_high"].read_text()
+    assert "parameters_cap_high" in text and "res_low__cap_high__lin" in text and "cap_low" not in text

@@ -1,0 +1,292 @@
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import LineCollection  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure import ac  # noqa: E402
+from measure.prbs import prbs15  # noqa: E402
+from measure.raw import read  # noqa: E402
+from model import eye  # noqa: E402
+from model.bench import load  # noqa: E402
+from model.blocks import CODES, FULL, ROOT, ModelError  # noqa: E402
+from model.filter import F_REF, terms  # noqa: E402
+
+CORNER = "tt"
+SIZE = (6.4, 4.0)
+DPI = 90
+
+
+def s21_codes(model, out):
+    """S21 of the model with both taps at each code, and the transistor points of the same run."""
+    data = np.load(model / "model.npz")
+    frequency = data["frequency"]
+    shown = (frequency >= 1e8) & (frequency <= 1.2e10)
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis(np.linspace(0, 1, len(CODES)))
+    for code in CODES:
+        axes.semilogx(frequency[shown] / 1e9, 20 * np.log10(np.abs(data["s21"][code, code][shown])),
+                      color=colours[code], lw=1, label=f"{code}" if code in (0, 5, 10, 15) else None)
+    marks = np.geomspace(1e8, 1.2e10, 25)
+    for (lf, hf), measured in zip(data["whole_codes"], data["whole_s21"]):
+        if lf != hf:
+            continue
+        gain = np.interp(np.log(marks), np.log(frequency), 20 * np.log10(np.abs(measured)))
+        axes.plot(marks / 1e9, gain, "o", ms=3.5, mfc="none", color=colours[lf])
+    axes.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title=f"S21 against tap code, both taps, {CORNER}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="code (lines: model)", fontsize=7, title_fontsize=7, loc="lower left")
+    axes.text(0.99, 0.02, "circles: transistors, extracted core", transform=axes.transAxes, ha="right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "s21_codes.png", dpi=DPI)
+
+
+def folded(ax, t, v, period, colour, label, traces=1500):
+    """Two-bit traces of a record laid over each other, starting on a bit boundary."""
+    steps = 64
+    start = np.ceil(t[0] / period) * period
+    count = min(int((t[-1] - start) / period) - 2, traces)
+    grid = start + np.arange(count * steps + 2 * steps + 1) * period / steps
+    samples = np.interp(grid, t, v)
+    local = np.arange(2 * steps + 1) * period / steps * 1e12
+    segments = [np.column_stack([local, samples[k * steps:k * steps + 2 * steps + 1] * 1e3]) for k in range(count)]
+    ax.add_collection(LineCollection(segments, colors=colour, linewidths=0.5, alpha=0.15))
+    ax.plot([], [], color=colour, label=label)
+    ax.set_xlim(0, 2 * period * 1e12)
+
+
+def eyes(model, run, out):
+    """Eye of the model (PRBS15, large signal) beside the transistor eye bench (PRBS7), both at each rate."""
+    blocks = load(model)
+    channel = terms(blocks, FULL, FULL, channel=True)
+    curves = eye.curves(model)
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
+    axes[0].set_ylim(-110, 110)
+    for ax, rate, bench in zip(axes, eye.RATES, ("eye", "eye6")):
+        period = 1 / rate
+        bits = prbs15()
+        t, x = eye.stimulus(bits, rate)
+        y = eye.response(channel, curves, x, rate)
+        folded(ax, t, y, period, "tab:blue", "model, PRBS15")
+        traces = read(run / bench / CORNER / "eye.raw", ["time", "vout"])
+        window = traces["time"] >= 127 * period
+        shift = eye_shift(traces["time"][window], traces["vout"][window], t, y, period)
+        folded(ax, traces["time"][window] - shift, traces["vout"][window], period, "tab:red", "transistors, PRBS7")
+        ax.set(xlabel="time (ps)", title=f"{rate / 1e9:g} Gb/s, {CORNER}")
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("output (mV)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "eye.png", dpi=DPI)
+
+
+def eye_shift(t_run, v_run, t_model, v_model, period):
+    """Time shift that lines the transistor record's crossings up with the model's."""
+    def crossing_phase(t, v):
+        edges = np.nonzero(np.diff(np.sign(v)) != 0)[0]
+        phases = 2 * np.pi * (t[edges] % period) / period
+        return np.angle(np.mean(np.exp(1j * phases)))
+    return (crossing_phase(t_run, v_run) - crossing_phase(t_model, v_model)) / (2 * np.pi) * period
+
+
+def noise(model, out):
+    data = np.load(model / "noise.npz")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog(data["frequency"] / 1e9, data["model"] * 1e9, label="model, from the blocks' .noise (estimate)")
+    axes.loglog(data["frequency"] / 1e9, data["transistor"] * 1e9, "--", label="transistors, whole-circuit .noise")
+    axes.set(xlabel="frequency (GHz)", ylabel="input-referred noise (nV/rtHz)",
+             title=f"Input-referred noise density, both taps at full code, {CORNER}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "noise_density.png", dpi=DPI)
+
+
+# TABLES
+
+RUN_WORDS = "transistors (extracted core, schematic preamp, line, output and bias)"
+LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_low")
+CROSSINGS = ("ff_cold_high", "ff_hot_low")
+
+
+def values(run):
+    """{(row, where): (value, unit)} from signoff's values.csv of one configuration's run."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise ModelError(f"{path} is missing; the datasheet is drawn from a whole signoff run")
+    found = {}
+    with open(path, newline="") as file:
+        for record in csv.DictReader(file):
+            if record["value"] not in ("", None):
+                found[(record["row"], record["where"])] = (float(record["value"]), record["unit"])
+    return found
+
+
+def limits(config):
+    """[(row, limit in words, stretch)] in the order of a configuration and the file that it includes."""
+    text = tomllib.loads(config.read_text())
+    rows = limits(ROOT / text["include"]) if "include" in text else []
+    for row in text.get("spec", []):
+        words = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
+        if "min" in row and "max" not in row:
+            words = f"at least {row['min']:g}"
+        elif "max" in row and "min" not in row:
+            words = f"at most {row['max']:g}"
+        if row.get("stretch"):
+            words += " (stretch)"
+        if row["name"] not in [name for name, _, _ in rows]:
+            rows.append((row["name"], words, row.get("samples")))
+    return rows
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def results_table(mamdle, crossings, core):
+    figures = values(mamdle) | values(crossings)
+    corners = LOCKED + CROSSINGS
+    lines = ["| Row | Limit | Run | " + " | ".join(corners) + " |", "|" + "---|" * (3 + len(corners))]
+    sampled = []
+    for name, words, samples in limits(ROOT / "signoff" / "mamdle.toml") + limits(ROOT / "signoff" / "crossings.toml"):
+        if samples:
+            sampled.append((name, words))
+            continue
+        if any(line.startswith(f"| {name} |") for line in lines):
+            continue
+        cells = [number(figures[(name, corner)][0]) if (name, corner) in figures else "" for corner in corners]
+        unit = next((figures[(name, corner)][1] for corner in corners if (name, corner) in figures), "")
+        run = "model" if name == "model_agreement" else RUN_WORDS
+        lines.append(f"| {name} | {words} {unit} | {run} | " + " | ".join(cells) + " |")
+
+    lines += ["", "| Row | Limit | Corner | Samples | Least | Greatest |", "|---|---|---|---|---|---|"]
+    for name, words in sampled:
+        found = [(where, value, unit) for (row, where), (value, unit) in figures.items() if row == name]
+        if not found:
+            lines.append(f"| {name} | {words} | | | not measured | |")
+            continue
+        corner = found[0][0].split(" sample")[0]
+        values_only = [value for _, value, _ in found]
+        lines.append(f"| {name} | {words} {found[0][2]} | {corner} | {len(found)} | {number(min(values_only))} | "
+                     f"{number(max(values_only))} |")
+
+    # the drawn core's own row, at the corners of its configuration
+    found = values(core)
+    lines += ["", "| Row (signoff/core.toml) | Limit | Run | Corner | Value |", "|---|---|---|---|---|"]
+    for name, words, _ in limits(ROOT / "signoff" / "core.toml"):
+        for (row, where), (value, unit) in sorted(found.items()):
+            if row == name:
+                lines.append(f"| {name} | {words} {unit} | extracted core | {where} | {number(value)} |")
+    return "\n".join(lines)
+
+
+MODEL_FIGURES = (
+    ("model_boost_db", "peak boost, full code (dB)"),
+    ("transistor_boost_db", "peak boost, full code, transistors in the same bench (dB)"),
+    ("model_peak_ghz", "peak frequency (GHz)"),
+    ("model_margin_both_db", "gain margin at S, both taps (dB)"),
+    ("model_lf_secondary_db", "LF secondary peak (dB)"),
+    ("model_eye_prbs15_5g_mv", "inner eye, PRBS15 at 5 Gb/s (mV)"),
+    ("model_eye_prbs15_6g_mv", "inner eye, PRBS15 at 6 Gb/s (mV)"),
+    ("model_eye_prbs7_5g_mv", "inner eye, PRBS7 at 5 Gb/s (mV)"),
+    ("model_eye_prbs7_6g_mv", "inner eye, PRBS7 at 6 Gb/s (mV)"),
+    ("model_noise_uv", "input-referred noise, estimate (uV)"),
+    ("s21_error_0_0_db", "S21 against transistors, codes 0 and 0, worst to 8 GHz (dB)"),
+    ("s21_error_8_8_db", "S21 against transistors, codes 8 and 8, worst to 8 GHz (dB)"),
+)
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def model_figures(run, corner):
+    log = run / "spec" / "model" / corner / "command.log"
+    if not log.is_file():
+        raise ModelError(f"{log} is missing; the datasheet is drawn from a whole signoff run")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if match := FIGURE_LINE.match(line.strip()):
+            found[match[1]] = float(match[2])
+    return found
+
+
+def model_table(mamdle, crossings):
+    corners = LOCKED + CROSSINGS
+    found = {corner: model_figures(mamdle if corner in LOCKED else crossings, corner) for corner in corners}
+    lines = ["| Model figure | " + " | ".join(corners) + " |", "|" + "---|" * (1 + len(corners))]
+    for key, words in MODEL_FIGURES:
+        lines.append(f"| {words} | " + " | ".join(number(found[corner][key]) if key in found[corner] else ""
+                                               for corner in corners) + " |")
+    return "\n".join(lines)
+
+
+def code_table(model):
+    """Peak boost and frequency of the model at tt with both taps at each code."""
+    data = np.load(model / "model.npz")
+    lines = ["| Code (both taps) | Tail current (units) | Peak boost (dB) | Peak frequency (GHz) |", "|---|---|---|---|"]
+    for code in CODES:
+        boost_db, peak_hz = ac.boost(data["frequency"], data["s21"][code, code], f_ref=F_REF)
+        peak = f"{peak_hz / 1e9:.3f}" if boost_db > 0.1 else "no peak"
+        lines.append(f"| {code} | {code} | {boost_db:.2f} | {peak} |")
+    return "\n".join(lines)
+
+
+def replace_section(path, name, text):
+    begin = f"<!-- begin: generated by {name}, do not edit -->"
+    end = f"<!-- end: generated by {name} -->"
+    doc = path.read_text()
+    if doc.count(begin) != 1 or doc.count(end) != 1 or doc.index(begin) > doc.index(end):
+        raise ModelError(f"{path} must hold the markers of {name} once each, begin before end")
+    head, rest = doc.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{text.strip()}\n{end}{tail}")
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "layout", "model", "benches",
+                              "measure", "signoff"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("git cannot name the commit that was run")
+    return result.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise ModelError("usage: python3 -m model.datasheet SIGNOFF_FOLDER DOC_FOLDER")
+    signoff, out = Path(argv[0]), Path(argv[1])
+    mamdle, crossings = signoff / "mamdle", signoff / "crossings"
+    run = mamdle / "spec"
+    model = run / "model" / CORNER
+    for needed in (model / "model.npz", model / "noise.npz", run / "eye" / CORNER / "eye.raw",
+                   run / "eye6" / CORNER / "eye.raw"):
+        if not needed.is_file():
+            raise ModelError(f"{needed} is missing; the datasheet is drawn from a whole signoff run")
+    out.mkdir(parents=True, exist_ok=True)
+    s21_codes(model, out)
+    eyes(model, run, out)
+    noise(model, out)
+
+    source = (f"Generated by model/datasheet.py (make datasheet) from the signoff runs of commit {commit()} "
+              f"in {signoff}.")
+    sheet = out / "datasheet.md"
+    replace_section(sheet, "model/datasheet.py: results",
+                    source + "\n\n" + results_table(mamdle, crossings, signoff / "core"))
+    replace_section(sheet, "model/datasheet.py: model", source + "\n\n" + model_table(mamdle, crossings))
+    replace_section(sheet, "model/datasheet.py: codes", source + "\n\n" + code_table(model))
+    print(f"datasheet: plots and tables in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ModelError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

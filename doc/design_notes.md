@@ -48,3 +48,12 @@ The extracted core adds about 17 fF of wiring on each side of S and 20 to 30 fF 
 
 ## Metal 4 spacing after the buffer's mirror grew
 With the buffer's diode at 16 fingers the core grew, and the LF tap's tail jog on metal 4 came to run above the HF tap's jog, 0.2 um apart against the 0.3 um rule (both DRC decks of `signoff run signoff/core.toml`). The LF jog now sits 1.4 um above the HF one, leaving 0.4 um between them.
+
+## Preamp and buffer limit at the normal input
+The first model of the eye was small-signal. At tt it read the PRBS7 eye at 148 mV (5 Gb/s) and 100 mV (6 Gb/s), against 122.5 and 120.9 mV from the eye benches (CI run of 542a7ec, extracted core). The transistor output is flat at about ±70 mV between edges, while the small-signal model swings ±258 mV. The static curves of the model's large-signal testbench show why (tt, extracted core): with 0.2 V across S the buffer delivers 1.96 mA where its small-signal gm would give 2.9 mA, so its 4.3 mA tail is nearly all steered, and the preamp falls short by the same third with 0.2 V across its pins. The plan asked for at most 10% compression in each stage at the equalised peak swing, and that is not held: both stages run at about 32% at the swing of the eye bench's input. The eye rows hold on the transistors, so the circuit is unchanged. The model now solves the loop in the time domain with each block's static curve in place, and reads 123.5 mV (5 Gb/s) and 118.1 mV (6 Gb/s) at tt (`make model-budget`). Moving back to the 10% rule would need more overdrive in the buffer and in PRE1, which the buffer gave up to make its loop gain follow the poly.
+
+## Model iteration that overshot
+The first large-signal solution divided each correction of v(S) by the small-signal 1 + a(f), which settles a linear loop in one step. Once the buffer limits, the real loop gain is much smaller than a(f), so near the peak each step corrected by 2.6 times too much, and the iteration grew instead of settling. Plain substitution, applying the blocks in turn, shrinks the error by the loop gain at every step and settles in about a dozen steps.
+
+## Static curves in one netlist
+The first large-signal testbench held five instances (three cores among them) in one netlist and swept each in turn, so every sweep solved all five: 100 s at tt. One core now serves the buffer and both taps, each sweep moving one port while the others stay at the operating point, and the sweeps take 10 mV steps. The whole model bench fell from 153 s to 59 s at tt (signoff sim, run alone).
