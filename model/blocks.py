@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -319,6 +320,15 @@ def large_signal_deck(corner, op):
 
 
 # RUNNING
+
+def command(name, main, argv):
+    """Exit code of a model script's main, with a model error printed as one line."""
+    try:
+        return main(argv)
+    except ModelError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
 
 def run(folder, name, text):
     """Write a deck into the run folder and simulate it; any ngspice error stops the model."""

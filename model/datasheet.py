@@ -17,7 +17,7 @@ from measure.prbs import prbs15  # noqa: E402
 from measure.raw import read  # noqa: E402
 from model import eye  # noqa: E402
 from model.bench import load  # noqa: E402
-from model.blocks import CODES, FULL, ROOT, ModelError  # noqa: E402
+from model.blocks import CODES, FULL, ROOT, ModelError, command  # noqa: E402
 from model.filter import F_REF, terms  # noqa: E402
 
 CORNER = "tt"
@@ -49,7 +49,7 @@ def s21_codes(model, out):
     figure.savefig(out / "s21_codes.png", dpi=DPI)
 
 
-def folded(ax, t, v, period, colour, label, traces=1500):
+def folded(ax, t, v, period, colour, label, traces=500):
     """Two-bit traces of a record laid over each other, starting on a bit boundary."""
     steps = 64
     start = np.ceil(t[0] / period) * period
@@ -58,7 +58,7 @@ def folded(ax, t, v, period, colour, label, traces=1500):
     samples = np.interp(grid, t, v)
     local = np.arange(2 * steps + 1) * period / steps * 1e12
     segments = [np.column_stack([local, samples[k * steps:k * steps + 2 * steps + 1] * 1e3]) for k in range(count)]
-    ax.add_collection(LineCollection(segments, colors=colour, linewidths=0.5, alpha=0.15))
+    ax.add_collection(LineCollection(segments, colors=colour, linewidths=0.6, alpha=0.25, antialiased=False))
     ax.plot([], [], color=colour, label=label)
     ax.set_xlim(0, 2 * period * 1e12)
 
@@ -75,11 +75,11 @@ def eyes(model, run, out):
         bits = prbs15()
         t, x = eye.stimulus(bits, rate)
         y = eye.response(channel, curves, x, rate)
-        folded(ax, t, y, period, "tab:blue", "model, PRBS15")
         traces = read(run / bench / CORNER / "eye.raw", ["time", "vout"])
         window = traces["time"] >= 127 * period
         shift = eye_shift(traces["time"][window], traces["vout"][window], t, y, period)
         folded(ax, traces["time"][window] - shift, traces["vout"][window], period, "tab:red", "transistors, PRBS7")
+        folded(ax, t, y, period, "tab:blue", "model, PRBS15")
         ax.set(xlabel="time (ps)", title=f"{rate / 1e9:g} Gb/s, {CORNER}")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("output (mV)")
@@ -112,7 +112,7 @@ def noise(model, out):
 
 # TABLES
 
-RUN_WORDS = "transistors (extracted core, schematic preamp, line, output and bias)"
+RUN_WORDS = "extracted core"
 LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_low")
 CROSSINGS = ("ff_cold_high", "ff_hot_low")
 
@@ -135,11 +135,12 @@ def limits(config):
     text = tomllib.loads(config.read_text())
     rows = limits(ROOT / text["include"]) if "include" in text else []
     for row in text.get("spec", []):
-        words = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        words = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row) + unit
         if "min" in row and "max" not in row:
-            words = f"at least {row['min']:g}"
+            words = f"at least {row['min']:g}{unit}"
         elif "max" in row and "min" not in row:
-            words = f"at most {row['max']:g}"
+            words = f"at most {row['max']:g}{unit}"
         if row.get("stretch"):
             words += " (stretch)"
         if row["name"] not in [name for name, _, _ in rows]:
@@ -163,9 +164,8 @@ def results_table(mamdle, crossings, core):
         if any(line.startswith(f"| {name} |") for line in lines):
             continue
         cells = [number(figures[(name, corner)][0]) if (name, corner) in figures else "" for corner in corners]
-        unit = next((figures[(name, corner)][1] for corner in corners if (name, corner) in figures), "")
         run = "model" if name == "model_agreement" else RUN_WORDS
-        lines.append(f"| {name} | {words} {unit} | {run} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {words} | {run} | " + " | ".join(cells) + " |")
 
     lines += ["", "| Row | Limit | Corner | Samples | Least | Greatest |", "|---|---|---|---|---|---|"]
     for name, words in sampled:
@@ -175,7 +175,7 @@ def results_table(mamdle, crossings, core):
             continue
         corner = found[0][0].split(" sample")[0]
         values_only = [value for _, value, _ in found]
-        lines.append(f"| {name} | {words} {found[0][2]} | {corner} | {len(found)} | {number(min(values_only))} | "
+        lines.append(f"| {name} | {words} | {corner} | {len(found)} | {number(min(values_only))} | "
                      f"{number(max(values_only))} |")
 
     # the drawn core's own row, at the corners of its configuration
@@ -184,15 +184,18 @@ def results_table(mamdle, crossings, core):
     for name, words, _ in limits(ROOT / "signoff" / "core.toml"):
         for (row, where), (value, unit) in sorted(found.items()):
             if row == name:
-                lines.append(f"| {name} | {words} {unit} | extracted core | {where} | {number(value)} |")
+                lines.append(f"| {name} | {words} | {RUN_WORDS} | {where} | {number(value)} |")
     return "\n".join(lines)
 
 
 MODEL_FIGURES = (
     ("model_boost_db", "peak boost, full code (dB)"),
     ("transistor_boost_db", "peak boost, full code, transistors in the same bench (dB)"),
+    ("boost_error_db", "boost_error_db (model_agreement)"),
     ("model_peak_ghz", "peak frequency (GHz)"),
     ("model_margin_both_db", "gain margin at S, both taps (dB)"),
+    ("model_margin_lf_db", "gain margin at S, LF tap alone (dB)"),
+    ("model_margin_hf_db", "gain margin at S, HF tap alone (dB)"),
     ("model_lf_secondary_db", "LF secondary peak (dB)"),
     ("model_eye_prbs15_5g_mv", "inner eye, PRBS15 at 5 Gb/s (mV)"),
     ("model_eye_prbs15_6g_mv", "inner eye, PRBS15 at 6 Gb/s (mV)"),
@@ -201,6 +204,10 @@ MODEL_FIGURES = (
     ("model_noise_uv", "input-referred noise, estimate (uV)"),
     ("s21_error_0_0_db", "S21 against transistors, codes 0 and 0, worst to 8 GHz (dB)"),
     ("s21_error_8_8_db", "S21 against transistors, codes 8 and 8, worst to 8 GHz (dB)"),
+    ("model_split_cap_high_boost_db", "peak boost with the MIM capacitance high (dB)"),
+    ("model_split_cap_high_margin_db", "gain margin at S with the MIM capacitance high (dB)"),
+    ("model_split_cap_low_boost_db", "peak boost with the MIM capacitance low (dB)"),
+    ("model_split_cap_low_margin_db", "gain margin at S with the MIM capacitance low (dB)"),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -285,8 +292,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except ModelError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("datasheet", main, sys.argv[1:]))

@@ -1,9 +1,9 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from measure import ac, loop
-from model.blocks import CODES, FULL, ModelError
+from model.blocks import FULL, ModelError
 
 F_REF = 100e6           # boost reference, Hz
 SECONDARY_BAND = (4e9, 8e9)
@@ -30,13 +30,12 @@ class Blocks:
     out_admittance: np.ndarray      # output stage at l8
     out_gain: np.ndarray            # output voltage into the bench load per volt at l8
     out_port: np.ndarray            # admittance at the output pins, l8 held
-    noise: dict = field(default_factory=dict)
 
     def core_matrix(self, lf, hf):
         """Core admittance with the LF tap at code lf and the HF tap at hf.
 
         The taps are one cell drawn twice, so each holds half of what the two add at S in a run with both
-        at one code; the buffer's column comes from the full-code run.
+        at one code. The column of l0, the buffer's output, comes from the full-code run.
         """
         for code in (lf, hf):
             if code not in self.core:
@@ -160,7 +159,7 @@ def pole(frequency, h):
     gain = np.abs(h) / _reference(frequency, h)
     above = np.nonzero((frequency > F_REF) & (gain < 2 ** -0.5))[0]
     if above.size == 0:
-        return float("nan")
+        raise ModelError("the response never falls 3 dB inside the sweep")
     index = above[0]
     return float(np.interp(2 ** -0.5, gain[[index, index - 1]], frequency[[index, index - 1]]))
 
@@ -216,8 +215,3 @@ def split(reference, corner):
     left_peak = (total_peak - base_peak) / 1e6 - sum(value[1] for value in shares.values())
     shares["rest"] = (left_boost, left_peak)
     return shares
-
-
-def all_pairs(blocks):
-    """S21 for every pair of tap codes, [lf, hf, f]."""
-    return np.array([[terms(blocks, lf, hf).s21() for hf in CODES] for lf in CODES])

@@ -5,7 +5,7 @@ import numpy as np
 import skrf
 
 from model.bench import REFERENCE
-from model.blocks import CODES, ModelError
+from model.blocks import CODES, ModelError, command
 
 
 def network(data, lf, hf):
@@ -40,8 +40,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except ModelError as error:
-        print(f"touchstone: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("touchstone", main, sys.argv[1:]))
