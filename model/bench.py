@@ -7,7 +7,7 @@ import numpy as np
 from measure import ac
 from measure.raw import MeasureError
 from measure.prbs import prbs7
-from model import blocks as bench
+from model import blocks as testbenches
 from model import eye, noise
 from model.blocks import CODES, CORE_PORTS, FULL, LINE_PORTS, ModelError, port_currents
 from model.filter import Blocks, F_REF, SECONDARY_BAND, boost, describe, margin, nodal_s21, secondary, terms
@@ -25,7 +25,7 @@ def load(folder, tag=""):
     path = folder / f"pre_source{tag}.raw"
     frequency, direct = port_currents(path, ["s"])
     _, channel = port_currents(path, ["s"], "c")
-    pins = bench._read(path, ["v(inp)", "v(inn)", "v(inpc)", "v(innc)", "i(vsp)", "i(vsn)"])
+    pins = testbenches.read_traces(path, ["v(inp)", "v(inn)", "v(inpc)", "v(innc)", "i(vsp)", "i(vsn)"])
     pin_current = (-pins["i(vsp)"] + pins["i(vsn)"]) / 2
     pre_input = (pins["v(inp)"] - pins["v(inn)"]) / pin_current
 
@@ -57,7 +57,7 @@ def load(folder, tag=""):
     grid, out_in = port_currents(path, ["l8"])
     _same_grid(frequency, grid, path)
     _, out_port = port_currents(path, ["out"], "z")
-    levels = bench._read(path, ["v(outp)", "v(outn)"])
+    levels = testbenches.read_traces(path, ["v(outp)", "v(outn)"])
 
     # a preamp current into S is the negative of its Norton current delivered to the node
     return Blocks(frequency=frequency, pre_norton=-direct["s"], pre_norton_channel=-channel["s"],
@@ -68,25 +68,25 @@ def load(folder, tag=""):
 
 
 def transistor_s21(folder, lf, hf):
-    traces = bench._read(folder / f"whole_{lf}_{hf}.raw", ["frequency", "s21"])
+    traces = testbenches.read_traces(folder / f"whole_{lf}_{hf}.raw", ["frequency", "s21"])
     return traces["frequency"], traces["s21"]
 
 
 def simulate(corner):
     folder = corner.folder
-    bench.run(folder, "whole", bench.whole_deck(corner))
-    op = bench.read_op(folder)
-    bench.run(folder, "preamp", bench.preamp_deck(corner, op, corner.header))
-    bench.run(folder, "core", bench.core_deck(corner, op))
-    bench.run(folder, "line", bench.line_deck(corner, op, corner.header))
-    bench.run(folder, "output", bench.output_deck(corner, op, corner.header))
-    bench.run(folder, "whole_noise", bench.whole_noise_deck(corner))
-    bench.run(folder, "large", bench.large_signal_deck(corner, op))
-    splits = bench.split_headers(corner)
+    testbenches.run(folder, "whole", testbenches.whole_deck(corner))
+    op = testbenches.read_op(folder)
+    testbenches.run(folder, "preamp", testbenches.preamp_deck(corner, op, corner.header))
+    testbenches.run(folder, "core", testbenches.core_deck(corner, op))
+    testbenches.run(folder, "line", testbenches.line_deck(corner, op, corner.header))
+    testbenches.run(folder, "output", testbenches.output_deck(corner, op, corner.header))
+    testbenches.run(folder, "whole_noise", testbenches.whole_noise_deck(corner))
+    testbenches.run(folder, "large", testbenches.large_signal_deck(corner, op))
+    splits = testbenches.split_headers(corner)
     for tag, header in splits.items():
-        bench.run(folder, f"preamp_{tag}", bench.preamp_deck(corner, op, header, f"_{tag}"))
-        bench.run(folder, f"line_{tag}", bench.line_deck(corner, op, header, f"_{tag}"))
-        bench.run(folder, f"output_{tag}", bench.output_deck(corner, op, header, f"_{tag}"))
+        testbenches.run(folder, f"preamp_{tag}", testbenches.preamp_deck(corner, op, header, f"_{tag}"))
+        testbenches.run(folder, f"line_{tag}", testbenches.line_deck(corner, op, header, f"_{tag}"))
+        testbenches.run(folder, f"output_{tag}", testbenches.output_deck(corner, op, header, f"_{tag}"))
     return tuple(splits)
 
 
@@ -109,7 +109,7 @@ def figures(folder, splits=()):
     out.append(("nodal_check_db", nodal_boost - model_boost))
 
     # other code pairs run on the whole circuit
-    for lf, hf in bench.WHOLE_CODES[1:]:
+    for lf, hf in testbenches.WHOLE_CODES[1:]:
         _, measured = transistor_s21(folder, lf, hf)
         t = terms(blocks, lf, hf)
         gain = 20 * np.log10(np.abs(t.s21()) / np.abs(measured))
@@ -150,8 +150,8 @@ def figures(folder, splits=()):
         folder / "model.npz", frequency=blocks.frequency, s21=pairs, s21_channel=channel.s21(),
         s11=(blocks.pre_input - REFERENCE) / (blocks.pre_input + REFERENCE),
         s22=(1 / blocks.out_port - REFERENCE) / (1 / blocks.out_port + REFERENCE),
-        whole_codes=np.array(bench.WHOLE_CODES),
-        whole_s21=np.array([transistor_s21(folder, lf, hf)[1] for lf, hf in bench.WHOLE_CODES]))
+        whole_codes=np.array(testbenches.WHOLE_CODES),
+        whole_s21=np.array([transistor_s21(folder, lf, hf)[1] for lf, hf in testbenches.WHOLE_CODES]))
     return out
 
 
@@ -165,7 +165,7 @@ def main(argv=None):
                                                    sorted(Path(argv[1]).glob("line_l0_cap_*.raw"))))
         else:
             started = time.time()
-            corner = bench.Corner.from_environment()
+            corner = testbenches.Corner.from_environment()
             splits = simulate(corner)
             results = figures(corner.folder, splits)
             results.append(("model_run_s", time.time() - started))

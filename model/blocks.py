@@ -345,7 +345,7 @@ def run(folder, name, text):
 
 # READING
 
-def _read(path, names):
+def read_traces(path, names):
     try:
         return read(path, names)
     except MeasureError as error:
@@ -355,7 +355,7 @@ def _read(path, names):
 def port_currents(path, ports, suffix=""):
     """{port: differential current into the block} from a raw file of hold-source currents."""
     names = [f"i(vh{node}{suffix})" for port in ports for node in PORTS[port]]
-    traces = _read(path, ["frequency"] + names)
+    traces = read_traces(path, ["frequency"] + names)
     found = {}
     for port in ports:
         positive, negative = (f"i(vh{node}{suffix})" for node in PORTS[port])
@@ -371,7 +371,7 @@ def static_curve(folder, curve):
         names = ["i(vhsp_pre)", "i(vhsn_pre)"]
     else:
         names = [f"i(vh{node}_core)" for node in PORTS[READS[curve]]]
-    traces = _read(folder / f"large_{curve}.raw", [f"v(d{curve})"] + names)
+    traces = read_traces(folder / f"large_{curve}.raw", [f"v(d{curve})"] + names)
     x = traces[f"v(d{curve})"].real
     if curve == "output":
         y = (traces[names[0]] - traces[names[1]]).real
@@ -383,5 +383,5 @@ def static_curve(folder, curve):
 
 
 def noise_density(path):
-    traces = _read(path, ["frequency", "onoise_spectrum"])
+    traces = read_traces(path, ["frequency", "onoise_spectrum"])
     return traces["frequency"], np.abs(traces["onoise_spectrum"])

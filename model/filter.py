@@ -115,12 +115,18 @@ def terms(blocks, lf, hf, channel=False):
                  pin=blocks.pin_channel if channel else blocks.pin, out=blocks.out_gain)
 
 
-def nodal_s21(blocks, lf, hf):
-    """S21 from the whole admittance matrix solved at once: a check on the loop equation's algebra."""
+def nodal_matrix(blocks, lf, hf):
+    """Admittance of every block at (S, l0, l6, l8) added into one matrix."""
     y = np.array(blocks.core_matrix(lf, hf), copy=True)
     y[:, S, S] += blocks.pre_admittance
     y[:, L0:, L0:] += blocks.line
     y[:, L8, L8] += blocks.out_admittance
+    return y
+
+
+def nodal_s21(blocks, lf, hf):
+    """S21 from the whole admittance matrix solved at once: a check on the loop equation's algebra."""
+    y = nodal_matrix(blocks, lf, hf)
     drive = np.zeros((y.shape[0], 4), dtype=complex)
     drive[:, S] = -blocks.pre_norton
     v = np.linalg.solve(y, drive[..., None])[..., 0]

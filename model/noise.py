@@ -3,8 +3,8 @@ import re
 import numpy as np
 from scipy.constants import Boltzmann, zero_Celsius
 
-from model.blocks import ModelError, _read, noise_density
-from model.filter import L0, L8, S
+from model.blocks import FULL, ModelError, noise_density, read_traces
+from model.filter import L0, L8, S, nodal_matrix
 
 BAND = (10e6, 5e9)
 
@@ -50,11 +50,7 @@ def estimate(folder, blocks, terms):
 
     # transimpedance from a current at each node to the output pins, with every block in place
     f = blocks.frequency
-    y = np.array(blocks.core_matrix(15, 15), copy=True)
-    y[:, S, S] += blocks.pre_admittance
-    y[:, L0:, L0:] += blocks.line
-    y[:, L8, L8] += blocks.out_admittance
-    to_out = np.linalg.inv(y)[:, L8, :] * blocks.out_gain[:, None]
+    to_out = np.linalg.inv(nodal_matrix(blocks, FULL, FULL))[:, L8, :] * blocks.out_gain[:, None]
 
     output = out_stage ** 2
     for port, densities in sources.items():
@@ -69,7 +65,7 @@ def estimate(folder, blocks, terms):
     gain = np.abs(_complex_on(grid, f, terms.s21() / 2))
     model_density = np.sqrt(output) / gain
 
-    whole = _read(folder / "whole_noise.raw", ["frequency", "inoise_spectrum"])
+    whole = read_traces(folder / "whole_noise.raw", ["frequency", "inoise_spectrum"])
     if not np.allclose(whole["frequency"], grid, rtol=1e-9):
         raise ModelError(f"{folder / 'whole_noise.raw'}: its frequency grid differs from the blocks' noise")
     np.savez_compressed(folder / "noise.npz", frequency=grid, model=model_density,

@@ -57,7 +57,10 @@ small-signal version of the model read the PRBS7 eye at 5 Gb/s as 148 mV against
 and at 6 Gb/s as 100 mV against 120.9 mV (tt, extracted core). The model instead solves the loop in the time
 domain over one whole period of the pattern, with the static curves of the preamp, the buffer, both taps and
 the output stage in place. It applies the blocks in turn until v(S) moves by less than 1 uV, which takes about
-a dozen steps. The PRBS7 eye then reads 123.5 mV at 5 Gb/s and 118.1 mV at 6 Gb/s at tt (`make model-budget`). The bench channel and the stimulus's
+a dozen steps. The PRBS7 eye then reads 123.5 mV at 5 Gb/s and 118.1 mV at 6 Gb/s at tt (`make model-budget`).
+Over the seven corners of the CI run that the datasheet names, the model's PRBS7 eye at 5 Gb/s lies within
+4.8 mV of the eye bench, and at 6 Gb/s within 8.4 mV of the eye6 bench at its five corners, reading low at
+the slow corners. The bench channel and the stimulus's
 raised-cosine edges are the eye bench's own. PRBS15 (32767 bits, runs of up to 15 equal bits) gives a smaller
 eye than PRBS7 at every corner.
 
