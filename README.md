@@ -37,11 +37,11 @@ corners.
 ## Results
 
 The datasheet, doc/datasheet.md, gives every row at every corner from one CI run (`.ci/run` on a clean clone
-of commit CICOMMIT, CITIME s on 8 cores), which runs `signoff run` on each configuration in signoff/. The core
-(buffer, taps and tail_dacs) is simulated from its Magic extraction in every bench, and the other blocks
-(preamp, line, output, bias) from their schematics with estimated wires at the core's ports. signoff's own
-table calls such a run "on the schematic" because some of its cells are schematics, while each run's
-cells.spice shows "core, extracted by Magic".
+of commit 10ec521, 1191 s on 8 cores, with an empty HOME), which runs `signoff run` on each configuration in
+signoff/. The core (buffer, taps and tail_dacs) is simulated from its Magic extraction in every bench, and
+the other blocks (preamp, line, output, bias) from their schematics with estimated wires at the core's
+ports. signoff's own table calls such a run "on the schematic" because some of its cells are schematics,
+while each run's cells.spice shows "core, extracted by Magic".
 
 In that run every row is met at every corner where it is held. The 12 dB boost stretch row is missed
 everywhere and the 6 Gb/s eye stretch row is met. The drawn core passes DRC, LVS and its own row. The planted
