@@ -31,7 +31,7 @@ run that the results name, and the layout plot by `layout/plot.py` (`make plot`)
 | Supply | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
 | Input | AC-coupled through series capacitors outside the IP (10 nF in every testbench). The internal divider holds the pins at 0.76 vdd. 400 mVpp differential into the matched 100 ohm load, from an 800 mVpp source behind 100 ohm |
-| Output | 100 ohm differential load returned to vdd through its own back-termination |
+| Output | DC-coupled into a 100 ohm differential load between outp and outn |
 | Tap-code levels | 1.8 V CMOS, static. A high bit switches in its leg of the tap's tail mirror |
 | Tap codes | each code switches in that many unit mirrors of the tap's tail (1, 2, 4 and 8 units a bit), so code 15 is full scale and code 0 turns the tap off |
 
