@@ -26,6 +26,25 @@ SPLITS = {"split_ss": ("ss_hot_low", "cap_high"), "split_ff": ("ff_cold_high", "
 SPLIT_FIGURES = {"boost_db": "ac.boost_db", "peak_ghz": "ac.peak_ghz", "margin_db": "loop.margin_both_db"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
+# figures of the model bench in the agreement table: name, heading, format
+AGREEMENT = (
+    ("model_boost_db", "Boost, model (dB)", ".2f"),
+    ("transistor_boost_db", "Boost, transistors (dB)", ".2f"),
+    ("boost_error_db", "boost_error_db", ".3f"),
+    ("model_peak_ghz", "Peak, model (GHz)", ".3f"),
+    ("transistor_peak_ghz", "Peak, transistors (GHz)", ".3f"),
+    ("s21_error_0_0_db", "S21 error, codes 0 (dB)", ".2f"),
+    ("s21_error_8_8_db", "S21 error, codes 8 (dB)", ".2f"),
+    ("model_margin_both_db", "Margin at S, both (dB)", ".2f"),
+    ("model_margin_lf_db", "Margin at S, LF (dB)", ".2f"),
+    ("model_margin_hf_db", "Margin at S, HF (dB)", ".2f"),
+    ("model_noise_uv", "Noise, model (uV)", ".0f"),
+    ("transistor_noise_uv", "Noise, transistors (uV)", ".0f"),
+    ("model_eye_prbs7_5g_mv", "Eye PRBS7 5 Gb/s, model (mV)", ".1f"),
+    ("model_eye_prbs15_5g_mv", "Eye PRBS15 5 Gb/s, model (mV)", ".1f"),
+    ("model_eye_prbs15_6g_mv", "Eye PRBS15 6 Gb/s, model (mV)", ".1f"),
+)
+
 
 def run(config, corner, collect=False):
     out = OUT / corner
@@ -97,20 +116,8 @@ def main():
     models = {corner: boost(full[corner]) for corner in names}
 
     # AGREEMENT
-    rows = [[corner, f"{figures[c]['model_boost_db']:.2f}", f"{figures[c]['transistor_boost_db']:.2f}",
-             f"{figures[c]['boost_error_db']:.3f}", f"{figures[c]['model_peak_ghz']:.3f}",
-             f"{figures[c]['transistor_peak_ghz']:.3f}", f"{figures[c]['s21_error_0_0_db']:.2f}",
-             f"{figures[c]['s21_error_8_8_db']:.2f}", f"{figures[c]['model_margin_both_db']:.2f}",
-             f"{figures[c]['model_margin_lf_db']:.2f}", f"{figures[c]['model_margin_hf_db']:.2f}",
-             f"{figures[c]['model_noise_uv']:.0f}", f"{figures[c]['transistor_noise_uv']:.0f}",
-             f"{figures[c]['model_eye_prbs7_5g_mv']:.1f}", f"{figures[c]['model_eye_prbs15_5g_mv']:.1f}",
-             f"{figures[c]['model_eye_prbs15_6g_mv']:.1f}"] for corner in names for c in [corner]]
-    agreement = table(["Corner", "Boost, model (dB)", "Boost, transistors (dB)", "boost_error_db",
-                       "Peak, model (GHz)", "Peak, transistors (GHz)", "S21 error, codes 0 (dB)",
-                       "S21 error, codes 8 (dB)", "Margin at S, both (dB)", "Margin at S, LF (dB)",
-                       "Margin at S, HF (dB)", "Noise, model (uV)",
-                       "Noise, transistors (uV)", "Eye PRBS7 5 Gb/s, model (mV)", "Eye PRBS15 5 Gb/s, model (mV)",
-                       "Eye PRBS15 6 Gb/s, model (mV)"], rows)
+    rows = [[corner] + [format(figures[corner][key], style) for key, _, style in AGREEMENT] for corner in names]
+    agreement = table(["Corner"] + [header for _, header, _ in AGREEMENT], rows)
 
     # TERMS
     described = {corner: describe(full[corner], models[corner][1]) for corner in names}
