@@ -37,7 +37,7 @@ corners.
 ## Results
 
 The datasheet, doc/datasheet.md, gives every row at every corner from one CI run (`.ci/run` on a clean clone
-of commit 10ec521, 1191 s on 8 cores, with an empty HOME), which runs `signoff run` on each configuration in
+of commit 9883302, 1196 s on 8 cores, with an empty HOME), which runs `signoff run` on each configuration in
 signoff/. The core (buffer, taps and tail_dacs) is simulated from its Magic extraction in every bench, and
 the other blocks (preamp, line, output, bias) from their schematics with estimated wires at the core's
 ports. signoff's own table calls such a run "on the schematic" because some of its cells are schematics,
