@@ -11,7 +11,9 @@ GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc ben
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-LAYOUT := build/layout/core.gds
+# one GDS a drawn block, from its own script in layout/; procs.tcl holds what the scripts share
+BLOCKS := $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
+LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 
 .PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget model-budget touchstone datasheet clean
 
@@ -34,16 +36,16 @@ benches/headroom_copies.inc: benches/gen_headroom.py $(wildcard circuits/*.spice
 layout: $(LAYOUT)
 
 # Magic reports a script error and still exits 0, so the GDS itself is the check.
-$(LAYOUT): layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(dir $@)
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$(dir $@)magic.log 2>&1 \
-		&& test -s $@ || { tail -5 $(dir $@)magic.log; echo "layout: no $@, see $(dir $@)magic.log" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(dir $@)$*.log 2>&1 \
+		&& test -s $@ || { tail -5 $(dir $@)$*.log; echo "layout: no $@, see $(dir $@)$*.log" >&2; exit 1; }
 
-plot: doc/core_layout.png
+plot: $(BLOCKS:%=doc/%_layout.png)
 
-doc/core_layout.png: $(LAYOUT) layout/plot.py
-	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT) $@
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 test: build
 	$(PYTHON) -m pytest -q tests
