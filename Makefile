@@ -14,18 +14,21 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # one GDS a drawn block, from its own script in layout/; procs.tcl holds what the scripts share
 BLOCKS := $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
 LAYOUT := $(BLOCKS:%=build/layout/%.gds)
+# Magic's extraction of each block with each transistor's fingers merged back into one instance
+EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
+SCHEMATIC_core := circuits/core.spice circuits/buffer.spice circuits/tap.spice circuits/tail_dac.spice
 
-.PHONY: all setup build layout plot test signoff sim crossings mismatch overdrive noise-budget model-budget touchstone datasheet clean
+.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive noise-budget model-budget touchstone datasheet clean
 
 all: build test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 
-build: $(GENERATED) $(LAYOUT)
+build: $(GENERATED) $(LAYOUT) $(EXTRACTED)
 
-benches/channel.spice: model/channel.py
-	$(PYTHON) -m model.channel
+benches/channel.spice: benches/gen_channel.py
+	$(PYTHON) benches/gen_channel.py
 
 benches/prbs7_5g.inc benches/prbs7_6g.inc benches/prbs7_overdrive_5g.inc &: benches/gen_stimulus.py measure/prbs.py
 	$(PYTHON) benches/gen_stimulus.py
@@ -41,6 +44,16 @@ build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(dir $@)$*.log 2>&1 \
 		&& test -s $@ || { tail -5 $(dir $@)$*.log; echo "layout: no $@, see $(dir $@)$*.log" >&2; exit 1; }
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+.PRECIOUS: build/extracted/%.spice
+.SECONDEXPANSION:
+build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_fingers.py $$(or $$(SCHEMATIC_$$*),circuits/$$*.spice)
+	$(PYTHON) layout/merge_fingers.py $< $(or $(SCHEMATIC_$*),circuits/$*.spice) -o $@
 
 plot: $(BLOCKS:%=doc/%_layout.png)
 
@@ -58,6 +71,10 @@ signoff: build
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Summed simulation time of the last whole run in build/signoff, by configuration and bench
+runtime:
+	$(PYTHON) runs/runtime.py build/signoff
 
 # RUNS OUTSIDE CI
 # Each writes its section of doc/crossings.md; they use at most RUNJOBS ngspice runs at a time.

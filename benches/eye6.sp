@@ -26,11 +26,11 @@ xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn) v(vdd) i(vdd)
-tran 2p 63.5n 0 2p
+tran 4p 42.34n 0 4p
 let vout = v(outp)-v(outn)
 write eye.raw vout
-meas tran supply_current avg i(vdd) from=10n to=63.5n
-meas tran supply_voltage avg v(vdd) from=10n to=63.5n
+meas tran supply_current avg i(vdd) from=10n to=42.34n
+meas tran supply_voltage avg v(vdd) from=10n to=42.34n
 let power_mw = -supply_current*supply_voltage*1e3
 print power_mw
 .endc

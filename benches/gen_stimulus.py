@@ -13,7 +13,7 @@ from measure.prbs import prbs7  # noqa: E402
 
 AMPLITUDE = 0.2       # V, each side about 0 V
 RISE_TIME = 30e-12    # s, 20% to 80%
-REPEATS = 3
+REPEATS = 2             # one pattern to settle, one measured
 EDGE_STEPS = 8        # PWL segments per edge
 START_RAMP = 30e-12   # s, from 0 V to the first bit
 FILES = {"prbs7_5g.inc": 5e9, "prbs7_6g.inc": 6e9}

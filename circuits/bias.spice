@@ -14,13 +14,14 @@ Xwide pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=18.56 as=
 * 1.06 kohm sets 88 uA a branch at tt, and the 2.85 um width keeps edge variation small
 Xres degen vss vss sky130_fd_pr__res_high_po w=2.85 l=8.05
 
-* Wide, so that the diode drop leaves Xwide its drain headroom at ss_cold. L = 2 holds the output
-* currents' mismatch near 2% (it was 6% at L = 0.5, which cost 1 dB of loop margin).
+* Wide, so that the diode drop leaves Xwide its drain headroom at ss_cold. L = 1 holds the output
+* currents' mismatch near 2.3% (6% at L = 0.5 cost 1 dB of loop margin). L = 2 gave 2.0% but left the
+* core no headroom at ss_cold.
 Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 Xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * OUTPUTS
-* 1.21 times the mirror device, 100 uA each at tt, and four times that for the preamp and the buffer,
+* 1.21 times the mirror device, 106 uA each at tt, and four times that for the preamp and the buffer,
 * whose mirror gates must recover fast after a large step. The taps' sources are set apart because their
 * full-code loop gain is a design value: 1.3 times the first cut's, with LF at 1.48 times HF, which
 * centres the combined peak near 2.5 GHz.

@@ -2,7 +2,7 @@
 
 * REFERENCE
 * 16 um diode for ib (97 uA on HF, 144 uA on LF at tt), so each 17.28 um unit carries 1.08 ib and full
-* code is 1.56 mA on HF and 2.28 mA on LF. At 9 uA/um the units keep their Vdsat near 0.2 V at
+* code is 1.57 mA on HF and 2.33 mA on LF. At 9 uA/um the units keep their Vdsat near 0.2 V at
 * ss_hot_low, where the LF reference is 222 uA.
 XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 

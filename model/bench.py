@@ -7,9 +7,9 @@ import numpy as np
 from measure import ac
 from measure.raw import MeasureError
 from measure.prbs import prbs7
-from model import blocks as testbenches
+from model import testbenches
 from model import eye, noise
-from model.blocks import CODES, CORE_PORTS, FULL, LINE_PORTS, ModelError, port_currents
+from model.testbenches import CODES, CORE_PORTS, FULL, LINE_PORTS, ModelError, port_currents
 from model.filter import Blocks, F_REF, SECONDARY_BAND, boost, describe, margin, nodal_s21, secondary, terms
 
 REFERENCE = 100.0  # ohm, differential, of S11 and S22

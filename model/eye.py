@@ -5,7 +5,7 @@ import numpy as np
 from scipy import fft
 
 from measure.prbs import prbs15
-from model.blocks import ROOT, SWEEPS, ModelError, static_curve
+from model.testbenches import ROOT, SWEEPS, ModelError, static_curve
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from measure import ac, loop
-from model.blocks import FULL, ModelError
+from model.testbenches import FULL, ModelError
 
 F_REF = 100e6           # boost reference, Hz
 SECONDARY_BAND = (4e9, 8e9)

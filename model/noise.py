@@ -3,7 +3,7 @@ import re
 import numpy as np
 from scipy.constants import Boltzmann, zero_Celsius
 
-from model.blocks import FULL, ModelError, noise_density, read_traces
+from model.testbenches import FULL, ModelError, noise_density, read_traces
 from model.filter import L0, L8, S, nodal_matrix
 
 BAND = (10e6, 5e9)

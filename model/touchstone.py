@@ -5,7 +5,7 @@ import numpy as np
 import skrf
 
 from model.bench import REFERENCE
-from model.blocks import CODES, ModelError, command
+from model.testbenches import CODES, ModelError, command
 
 
 def network(data, lf, hf):

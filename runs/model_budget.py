@@ -10,7 +10,7 @@ from records import ROOT, RunError
 sys.path.insert(0, str(ROOT))
 
 from model.bench import load  # noqa: E402
-from model.blocks import FULL, ModelError  # noqa: E402
+from model.testbenches import FULL, ModelError  # noqa: E402
 from model.filter import GROUPS, boost, describe, split, terms  # noqa: E402
 from measure.raw import MeasureError  # noqa: E402
 

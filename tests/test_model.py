@@ -7,7 +7,7 @@ from scipy import fft
 from measure.prbs import prbs7
 from measure.raw import MeasureError
 from model import bench, eye
-from model.blocks import ModelError, run
+from model.testbenches import ModelError, run
 from model.filter import F_REF, Terms, boost, margin, split
 
 DELAY = 200e-12   # s, round trip of the ideal loop

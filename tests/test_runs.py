@@ -107,7 +107,7 @@ def test_recorded_split_runs_read():
 
 
 def test_split_headers_flip_the_capacitance(tmp_path):
-    from model.blocks import Corner, split_headers
+    from model.testbenches import Corner, split_headers
     header = tmp_path / "header.spice"
     header.write_text(DECK)
     headers = split_headers(Corner("ss_hot_low", 1.71, 85, header, header, tmp_path))

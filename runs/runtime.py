@@ -1,0 +1,85 @@
+"""Summed simulation time of a finished signoff run, by configuration and bench.
+
+Every run folder that signoff writes holds run.log.cmd, written as the run starts, and run.log, which the run
+writes until it ends, so a run's time is the difference of their modification times. Fault runs count under
+their fault's name.
+
+    python3 runs/runtime.py [build/signoff]
+"""
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+COMMAND = "run.log.cmd"
+LOG = "run.log"
+
+
+class RecordError(Exception):
+    pass
+
+
+def run_time(folder):
+    command, log = folder / COMMAND, folder / LOG
+    if not log.is_file():
+        raise RecordError(f"{folder}: {COMMAND} has no {LOG} beside it, so the run never finished")
+    seconds = log.stat().st_mtime - command.stat().st_mtime
+    if seconds < 0:
+        raise RecordError(f"{folder}: {LOG} is older than {COMMAND}")
+    return seconds
+
+
+def bench_of(relative):
+    """The bench a run folder belongs to: spec/BENCH/CORNER, or faults/NAME/..., or the first folder."""
+    parts = relative.parts
+    if len(parts) >= 3 and parts[0] == "spec":
+        return parts[1]
+    if len(parts) >= 2 and parts[0] == "faults":
+        return f"fault {parts[1]}"
+    return parts[0]
+
+
+def collect(root):
+    root = Path(root)
+    configurations = sorted(path for path in root.iterdir() if path.is_dir()) if root.is_dir() else []
+    if not configurations:
+        raise RecordError(f"{root} holds no finished signoff run")
+    table = defaultdict(lambda: [0, 0.0])
+    for configuration in configurations:
+        for command in sorted(configuration.rglob(COMMAND)):
+            folder = command.parent
+            key = (configuration.name, bench_of(folder.relative_to(configuration)))
+            table[key][0] += 1
+            table[key][1] += run_time(folder)
+    if not table:
+        raise RecordError(f"{root} holds no run folder")
+    return dict(table)
+
+
+def report(table):
+    lines = ["| Configuration | Bench | Runs | Seconds |", "|---|---|---|---|"]
+    totals = defaultdict(lambda: [0, 0.0])
+    for (configuration, bench), (runs, seconds) in sorted(table.items()):
+        lines.append(f"| {configuration} | {bench} | {runs} | {seconds:.0f} |")
+        totals[configuration][0] += runs
+        totals[configuration][1] += seconds
+    for configuration, (runs, seconds) in sorted(totals.items()):
+        lines.append(f"| {configuration} | all | {runs} | {seconds:.0f} |")
+    runs = sum(value[0] for value in totals.values())
+    seconds = sum(value[1] for value in totals.values())
+    lines.append(f"| all | all | {runs} | {seconds:.0f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    root = Path(argv[0]) if argv else Path("build/signoff")
+    try:
+        print(report(collect(root)))
+    except (RecordError, OSError) as error:
+        print(f"runtime: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
