@@ -268,3 +268,57 @@ proc mim {name x y} {
     place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
     list [expr {$x2 * $g + $dx}] [expr {$c1 * $g + $dx}] [expr {$d1 * $g + $dy}] [expr {$c2 * $g + $dx}] [expr {$d2 * $g + $dy}]
 }
+
+# RESISTORS
+# Poly resistor unit of size entry name ({model w l}) centred at x y. The kit draws each res_high_po
+# width with its own generator, so model and w must name one of them (w 5.73 draws
+# sky130_fd_pr__res_high_po_5p73). Returns the m1 end pads, bottom then top, each as x1 y1 x2 y2.
+proc resistor {name x y} {
+    set model [dict get $::size($name) model]
+    set w [dict get $::size($name) w]
+    set l [dict get $::size($name) l]
+    set cell ${model}_[string map {. p} [format %.2f $w]]
+    sky130::${cell}_draw [dict merge [sky130::${cell}_defaults] [dict create l $l m 1 nx 1 guard 0]]
+    set g $::grid
+    set pads {}
+    foreach y1 {-200 0} y2 {0 200} {
+        box values -200um ${y1}um 200um ${y2}um
+        select area m1
+        lassign [select bbox] a1 b1 a2 b2
+        select clear
+        lappend pads [list [expr {$a1 * $g + $x}] [expr {$b1 * $g + $y}] [expr {$a2 * $g + $x}] [expr {$b2 * $g + $y}]]
+    }
+    place [expr {$x + $::origin}] [expr {$y + $::origin}]
+    return $pads
+}
+
+# MIM capacitor of size entry name, turned so that the bottom plate's contact strip (m4 over the m3
+# plate, on the right as the kit draws it) lies on side (left, right, top or bottom), which leaves the
+# other three sides of the top plate free for m4. The m3 plate's lower left corner is at x y. Returns
+# the m3 plate's box and the capacitor's box.
+proc mim_turned {name side x y} {
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $::size($name)]
+    box values -200um -200um 200um 200um
+    select area
+    switch $side {
+        left {sideways}
+        top {clockwise 270}
+        bottom {clockwise 90}
+        right {}
+        default {error "no side $side"}
+    }
+    select clear
+    set g $::grid
+    set boxes {}
+    foreach layer {m3 mimcap} {
+        box values -200um -200um 200um 200um
+        select area $layer
+        lappend boxes [lmap value [select bbox] {expr {$value * $g}}]
+        select clear
+    }
+    lassign [lindex $boxes 0] x1 y1
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
+    lmap item $boxes {lassign $item a1 b1 a2 b2; list [expr {$a1 + $dx}] [expr {$b1 + $dy}] [expr {$a2 + $dx}] [expr {$b2 + $dy}]}
+}
