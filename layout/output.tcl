@@ -149,7 +149,6 @@ for {set i 0} {$i < $risers} {incr i} {
 # BACK-TERMINATION
 # Units alternate A B A B along the row, A on outp and B on outn, with vdd on their top ends.
 set load_x [centred $load_span]
-set load_xs {}
 set outp_xs {}
 set outn_xs {}
 for {set i 0} {$i < 2 * $units} {incr i} {
@@ -196,7 +195,7 @@ pin vss m1 [expr {$left + 1.0}] $ring_y0
 # capacitors are turned so that their bottom plate contacts lie on the top and bottom edges, away from
 # the pins. outn's wire reaches its capacitor through the gap between the two.
 set cap_y $ring_y0
-set ib_left [expr {$ib_slot + $half_spine + 1.2}]
+set ib_left [expr {$ib_slot + $half_spine + 2.2}]
 lassign [mim ib_cap $ib_left $cap_y] ib_plate c1 d1 c2 d2
 set ib_top [expr {$d2 + 0.2}]
 set ib_y [expr {($d1 + $d2) / 2}]
@@ -232,11 +231,13 @@ foreach net {outp outn} {
     pin $net m4 [expr {$edge_right - 0.3}] $y
 }
 
-# bottom plates to vss: the mirror's vss straps reach ib's plate, whose m3 joins the other two
+# bottom plates to vss: the mirror's vss straps reach ib's plate, whose m3 joins the other two. The
+# vias stay off the plate, since none may sit under the capacitor.
 foreach band $vss_bands {
     lassign $band y1 y2
-    rect m2 $right $y1 [expr {$ib_left + 1.0}] $y2
-    via2 $ib_left $y1 [expr {$ib_left + 1.0}] $y2
+    via2 [expr {$ib_left - 1.2}] $y1 [expr {$ib_left - 0.2}] $y2
+    rect m2 $right $y1 [expr {$ib_left - 0.2}] $y2
+    rect m3 [expr {$ib_left - 1.2}] $y1 $ib_left $y2
 }
 rect m3 [expr {$ib_plate - 1.0}] [expr {$cap_y + 2.0}] [expr {$pole_x + 1.0}] [expr {$cap_y + 6.0}]
 set x [expr {[lindex $outn_cap 2] - 4.0}]
