@@ -292,6 +292,7 @@ proc resistor {name x y} {
     return $pads
 }
 
+# TURNED CAPACITORS
 # MIM capacitor of size entry name, turned so that the bottom plate's contact strip (m4 over the m3
 # plate, on the right as the kit draws it) lies on side (left, right, top or bottom), which leaves the
 # other three sides of the top plate free for m4. The m3 plate's lower left corner is at x y. Returns
