@@ -35,8 +35,9 @@ Round 1, revision 1
        about 1.7 dB.
      - serious
      - R_T/Z0 is its own budget line, the model carries the line two-port at corner values.
-     - Rows ``peak_frequency`` and ``gain_margin_both`` at every corner. The model bench is not built yet
-       (``signoff/pending``).
+     - Rows ``peak_frequency`` and ``gain_margin_both`` at every corner, and the ``model`` bench, which
+       prints the line delays and the gain products g_b R_T and g_t R_S at every corner (row
+       ``model_agreement``).
    * - Combined peak off centre (2.17 to 2.26 GHz at ss_hot).
      - serious
      - HF tap at node 6 of 8, S pole at 10 GHz or more, peak centred near 2.47 GHz.

@@ -5,7 +5,7 @@ set size(pair)      {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 20}
 set size(diode)     {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 2}
 set size(tail)      {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5 nf 80 rows 2}
 set size(load)      {model sky130_fd_pr__res_high_po w 5.73 l 2.24 units 4}
-set size(pole_cap)  {w 23.3 l 23.3}
+set size(pole_cap)  {w 21.9 l 21.9}
 set size(ib_cap)    {w 22.2 l 22.2}
 
 set output build/layout/output.gds
