@@ -6,9 +6,16 @@ XRtp inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 XRtn inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 
 * COMMON-MODE DIVIDER
-* 10k over 32k sets 0.76 vdd, which keeps PRE1's tail out of triode at ss_hot_low
-XRcmt vdd vcm vss sky130_fd_pr__res_high_po w=1.41 l=43 mult=1 m=1
-XRcmb vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=137.5 mult=1 m=1
+* 10k over 32k sets 0.76 vdd, which keeps PRE1's tail out of triode at ss_hot_low. Drawn as series
+* units of 21.5 and 27.5 um; each unit adds its own contact heads, about 220 ohm, so both legs are near
+* 3% high and the ratio stays within 0.2%.
+XRcmt1 vdd cmt vss sky130_fd_pr__res_high_po w=1.41 l=21.5 mult=1 m=1
+XRcmt2 cmt vcm vss sky130_fd_pr__res_high_po w=1.41 l=21.5 mult=1 m=1
+XRcmb1 vcm cmb1 vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
+XRcmb2 cmb1 cmb2 vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
+XRcmb3 cmb2 cmb3 vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
+XRcmb4 cmb3 cmb4 vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
+XRcmb5 cmb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
 * 2 pF holds vcm quiet above 10 MHz
 XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1 m=1
 

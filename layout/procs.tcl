@@ -268,3 +268,63 @@ proc mim {name x y} {
     place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
     list [expr {$x2 * $g + $dx}] [expr {$c1 * $g + $dx}] [expr {$d1 * $g + $dy}] [expr {$c2 * $g + $dx}] [expr {$d2 * $g + $dy}]
 }
+
+# RESISTORS
+# One row of nx poly resistors of size entry name, unit 0's poly starting at x0 and the row centred
+# on yc. Returns a dict: xs, the unit centres; half, half a contact pad's width; top and bottom, the
+# y ranges of the end pads on m1.
+proc resistors {name x0 yc nx} {
+    set size $::size($name)
+    set model [dict get $size model]
+    set w [dict get $size w]
+    set params [dict merge [sky130::${model}_defaults] \
+        [dict create w $w l [dict get $size l] nx $nx m 1 guard 0]]
+    sky130::${model}_draw $params
+    box values -200um -200um 200um 200um
+    select area xpc
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    select area m1
+    lassign [select bbox] mx1 my1 mx2 my2
+    select clear
+    set g $::grid
+    set dy [expr {$yc - ($gy1 + $gy2) * $g / 2}]
+    place [expr {$x0 - $gx1 * $g + $::origin}] [expr {$dy + $::origin}]
+    set step [expr {$nx > 1 ? (($gx2 - $gx1) * $g - $w) / ($nx - 1) : 0}]
+    set xs {}
+    for {set i 0} {$i < $nx} {incr i} {lappend xs [expr {$x0 + $w / 2 + $i * $step}]}
+    set top [expr {$my2 * $g + $dy}]
+    set bottom [expr {$my1 * $g + $dy}]
+    dict create xs $xs half [expr {$w / 2 - 0.05}] \
+        top [list [expr {$top - 1.95}] $top] bottom [list $bottom [expr {$bottom + 1.95}]]
+}
+
+# m2 bus from y1 to y2 across the pads at xs, dropped onto each with a via
+proc bus {xs half y1 y2 {reach {}}} {
+    foreach x $xs {
+        via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+    set all [concat $xs $reach]
+    rect m2 [expr {[tcl::mathfunc::min {*}$all] - $half}] $y1 [expr {[tcl::mathfunc::max {*}$all] + $half}] $y2
+}
+
+# m1 up to m4 over one rectangle
+proc stack {x1 y1 x2 y2} {
+    via1 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 $x2 $y2
+    via3 $x1 $y1 $x2 $y2
+}
+
+# FINGER LISTS BY UNIT
+# units of two fingers round one drain strip, drains naming each unit's drain net, a dummy finger at each end
+proc unit_lists {drains gate} {
+    set gates {-}
+    set strips {vss vss}
+    foreach drain $drains {
+        lappend gates $gate $gate
+        lappend strips $drain vss
+    }
+    lappend gates -
+    lappend strips vss
+    list $gates $strips
+}

@@ -1,0 +1,379 @@
+# SIZES
+# w is the width of one finger in um and nf counts the fingers of one pair side or of one mirror device.
+# Resistor units are the kit's res_high_po at w and l. A resize is an edit of this block.
+set size(pre1_pair)   {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 28}
+set size(pre2_pair)   {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 8}
+set size(diode)       {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 24}
+set size(tail)        {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5}
+set size(unit_res)    {model sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.24}
+set size(divider_top) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 21.5}
+set size(divider_bot) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 27.5}
+set size(pole_cap)    {w 11.5 l 11.5}
+set size(cm_cap)      {w 31.5 l 31.5}
+set size(ib_cap)      {w 22.2 l 22.2}
+
+set output build/layout/preamp.gds
+source [file join [file dirname [info script]] procs.tcl]
+
+# Mirror rows, left to right: tail units of two fingers (1 for PRE1's tail, 2 for PRE2's), the diode,
+# then the same units mirrored. Four rows give 192 and 96 tail fingers and 24 diode fingers.
+set mirror_rows 4
+set mirror_half_units {1 2 1 1 2 1 1 2 1 1 2 1 1 2 1 1 2 1}
+set diode_row_nf 6
+set upper_units {inp inn inp inn ap an ap sp sn}
+set lower_units {inn inp inn inp an ap an sn sp}
+
+# FLOORPLAN
+# The cell shares the core's coordinates. Its right edge is the core's left edge, where sp and sn
+# leave on m4 exactly in line with the core's S bands.
+load preamp
+snap internal
+drc off
+
+set edge -9.1
+set sp_band {29.865 30.5}
+set sn_band {27.8 28.435}
+set spine_width 0.8
+set half_spine [expr {$spine_width / 2}]
+
+proc res_half {l} {expr {($l - 0.16) / 2 + 2.16}}
+proc res_span {name nx} {expr {$nx * ([get $name w] + 0.48) - 0.48}}
+set res_w [get unit_res w]
+set res_step [expr {$res_w + 0.48}]
+set res_span [expr {[llength $upper_units] * $res_step - 0.48}]
+set ring_right [expr {$edge - 0.8}]
+set res_x0 [expr {$ring_right - 1.0 - $res_span}]
+set ring_left [expr {$res_x0 - 1.0}]
+
+set pre1_w [get pre1_pair w]
+set pre2_w [get pre2_pair w]
+set pre1_nf [get pre1_pair nf]
+set pre2_nf [get pre2_pair nf]
+set pairs_yc [expr {([lindex $sp_band 0] + [lindex $sp_band 1] + [lindex $sn_band 0] + [lindex $sn_band 1]) / 4}]
+set pairs_half [expr {max($pre1_w, $pre2_w) / 2}]
+set ring_m1 [expr {$pairs_yc - $pairs_half - [ext 3] - $ring_gap}]
+set ring_m2 [expr {$pairs_yc + $pairs_half + [ext 3] + $ring_gap}]
+set res_half [res_half [get unit_res l]]
+set upper_yc [expr {$ring_m2 + 1.0 + $res_half}]
+set ring_t2 [expr {$upper_yc + $res_half + 1.0}]
+set lower_yc [expr {$ring_m1 - 1.0 - $res_half}]
+set ring_b1 [expr {$lower_yc - $res_half - 1.0}]
+
+set pre2_span [span $size(pre2_pair) [expr {2 * $pre2_nf + 2}]]
+set pre1_span [span $size(pre1_pair) [expr {2 * $pre1_nf + 2}]]
+set pre2_x2 [expr {$ring_right - 1.5}]
+set pre2_x1 [expr {$pre2_x2 - $pre2_span}]
+# channel between the pairs for the ap, an and vdd spines, inlet left of PRE1 for inp, inn and vcm
+proc channel {k} {expr {$::pre2_x1 - $::slot_first - $k * $::slot_step}}
+set pre1_x2 [expr {[channel 2] - $slot_first}]
+set pre1_x1 [expr {$pre1_x2 - $pre1_span}]
+proc inlet {k} {expr {$::pre1_x1 - $::slot_first - $k * $::slot_step}}
+foreach net {ap an vdd} k {0 1 2} {set spine_x($net) [channel $k]}
+
+# divider left of the rows, from the row below the pairs up; the legs' tops in line
+set bottom_x0 [expr {$ring_left - 1.0 - [res_span divider_bot 5]}]
+set top_x0 [expr {$bottom_x0 - 1.5 - [res_span divider_top 2]}]
+set divider_left [expr {$top_x0 - 1.0}]
+set divider_top [expr {$ring_b1 + 1.0 + 2 * [res_half [get divider_bot l]]}]
+set vcm_x [expr {$bottom_x0 + [get divider_bot w] / 2}]
+foreach net {inp inn vcm} k {0 1 2} {set spine_x($net) [inlet $k]}
+
+# RESISTOR ROWS
+set upper [resistors unit_res $res_x0 $upper_yc [llength $upper_units]]
+set lower [resistors unit_res $res_x0 $lower_yc [llength $lower_units]]
+set res_xs [dict get $upper xs]
+set pad_half [dict get $upper half]
+proc unit_xs {units nets} {
+    set xs {}
+    foreach i [lsearch -all -regexp $units ^([join $nets |])$] {lappend xs [lindex $::res_xs $i]}
+    return $xs
+}
+
+# Each group has two inner buses over the pads facing the pairs, the first net of a group on the one
+# nearer the pairs, and one outer bus to vdd or vcm.
+foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {upper lower} dir {-1 1} {
+    lassign [dict get $pads [expr {$dir < 0 ? "bottom" : "top"}]] y1 y2
+    set near [expr {$dir < 0 ? [list $y1 [expr {$y1 + 0.8}]] : [list [expr {$y2 - 0.8}] $y2]}]
+    set far [expr {$dir < 0 ? [list [expr {$y2 - 0.8}] $y2] : [list $y1 [expr {$y1 + 0.8}]]}]
+    foreach {a b} {inp inn ap an sp sn} {
+        set band($side,$a) $near
+        set band($side,$b) $far
+        foreach net [list $a $b] {
+            set reach [expr {$net in {inp inn} ? $spine_x($net) : {}}]
+            bus [unit_xs $units $net] $pad_half {*}$band($side,$net) $reach
+        }
+    }
+    set outer [dict get $pads [expr {$dir < 0 ? "top" : "bottom"}]]
+    set band($side,vdd) $outer
+    set band($side,vcm) $outer
+    bus [unit_xs $units {ap an sp sn}] $pad_half {*}$outer
+    bus [unit_xs $units {inp inn}] $pad_half {*}$outer [expr {$side eq "upper" ? $vcm_x : {}}]
+}
+
+# PRE1
+# Drains ap above the tail strap and an below it. Each resistor row reaches the strap on its own side
+# on m3 and the far strap on m4.
+new_row $pairs_yc [expr {$pre1_w / 2}]
+island $pre1_x1 $pairs_yc $size(pre1_pair) {*}[pair_lists $pre1_nf inp inn an ap t1]
+lassign [straps $pairs_yc [expr {$pre1_w / 2 - 0.15}] 3] pre1_top pre1_tail pre1_bottom
+foreach net {ap t1 an} strip_band [list $pre1_top $pre1_tail $pre1_bottom] {
+    lassign [strap $net {*}$strip_band] x1 x2
+    via2 $x1 [lindex $strip_band 0] $x2 [lindex $strip_band 1]
+    set strap_band($net) $strip_band
+    set strap_x($net) [list $x1 $x2]
+    if {$net eq "t1"} continue
+    rect m2 $x2 [lindex $strip_band 0] [expr {$spine_x($net) + $half_spine}] [lindex $strip_band 1]
+    via2 [expr {$spine_x($net) - $half_spine}] [lindex $strip_band 0] [expr {$spine_x($net) + $half_spine}] [lindex $strip_band 1]
+}
+foreach net {inp inn} level {0 2} {
+    set x $spine_x($net)
+    set top [bar $net 1 $level [expr {$x - $half_spine}]]
+    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
+    lappend drops($net) [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
+}
+
+# PRE2
+# sp above the tail strap and sn below, in line with the pin bands
+new_row $pairs_yc [expr {$pre2_w / 2}]
+island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t2]
+lassign [straps $pairs_yc [expr {$pre2_w / 2 - 0.15}] 3] pre2_top pre2_tail pre2_bottom
+foreach net {sp t2 sn} strip_band [list $pre2_top $pre2_tail $pre2_bottom] {
+    lassign [strap $net {*}$strip_band] x1 x2
+    via2 $x1 [lindex $strip_band 0] $x2 [lindex $strip_band 1]
+    set strap_band($net) $strip_band
+    set strap_x($net) [list $x1 $x2]
+}
+foreach net {ap an} level {0 2} {
+    set x $spine_x($net)
+    set top [bar $net 1 $level [expr {$x - $half_spine}]]
+    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
+    lappend drops($net) [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
+}
+
+# S PINS
+# sp and sn leave on m4 with a vss shield between them up to the edge
+foreach net {sp sn} pin_band [list $sp_band $sn_band] {
+    lassign $strap_x($net) x1 x2
+    lassign $strap_band($net) y1 y2
+    via3 [expr {$x2 - 0.8}] $y1 $x2 $y2
+    rect m4 [expr {$x2 - 0.8}] [lindex $pin_band 0] $edge [lindex $pin_band 1]
+    pin $net m4 [expr {$edge - 0.3}] [expr {([lindex $pin_band 0] + [lindex $pin_band 1]) / 2}]
+}
+set shield_y1 [expr {[lindex $sn_band 1] + 0.5}]
+set shield_y2 [expr {[lindex $sp_band 0] - 0.5}]
+rect m4 [expr {[lindex $strap_x(sp) 1] - 0.8}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
+stack [expr {$ring_right - 0.16}] $shield_y1 [expr {$ring_right + 0.16}] $shield_y2
+
+# ROWS TO STRAPS
+# same side on m3, far side on m4, each over one unit of its net
+proc riser {net side x} {
+    global band strap_band half_spine
+    lassign $band($side,$net) b1 b2
+    lassign $strap_band($net) s1 s2
+    set near [expr {($side eq "upper") == ($net in {ap sp})}]
+    if {$near} {
+        via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
+        rect m3 [expr {$x - $half_spine}] [expr {min($b1, $s1)}] [expr {$x + $half_spine}] [expr {max($b2, $s2)}]
+    } else {
+        via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
+        via3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
+        via3 [expr {$x - $half_spine}] $s1 [expr {$x + $half_spine}] $s2
+        rect m4 [expr {$x - $half_spine}] [expr {min($b1, $s1)}] [expr {$x + $half_spine}] [expr {max($b2, $s2)}]
+    }
+}
+set x4 [lindex $res_xs 4]
+set x5 [lindex $res_xs 5]
+set x6 [lindex $res_xs 6]
+set x7 [lindex $res_xs 7]
+foreach side {upper lower} same {ap an} far {an ap} offset {-0.8 0.8} {
+    riser $same $side $x4
+    riser $same $side [expr {$x6 - 1.0}]
+    riser $far $side [expr {$x5 + $offset}]
+}
+set pre2_s_x [expr {$pre2_x1 + 2.0}]
+foreach side {upper lower} same {sp sn} far {sn sp} x [list [expr {$pre2_x1 + 3.6}] [expr {$pre2_x1 + 4.8}]] {
+    riser $same $side $pre2_s_x
+    riser $far $side $x
+}
+
+# SPINES
+# ap and an from PRE1's straps and PRE2's gate bars up to their capacitors, vdd between the rows' outer buses
+set cap_y [expr {$ring_t2 + 2.5}]
+foreach net {inp inn} {
+    set x $spine_x($net)
+    lassign $band(upper,$net) u1 u2
+    lassign $band(lower,$net) l1 l2
+    spine $x $spine_width $l1 $u2 [list {*}$drops($net) $u1 $u2 $l1 $l2]
+}
+set x $spine_x(vcm)
+spine $x $spine_width [lindex $band(lower,vcm) 0] [lindex $band(upper,vcm) 1] [list {*}$band(lower,vcm) {*}$band(upper,vcm)]
+set x $spine_x(vdd)
+spine $x $spine_width [lindex $band(lower,vdd) 0] [lindex $band(upper,vdd) 1] [list {*}$band(lower,vdd) {*}$band(upper,vdd)]
+lappend drops(ap) {*}$strap_band(ap)
+lappend drops(an) {*}$strap_band(an)
+spine $spine_x(ap) $spine_width [expr {[tcl::mathfunc::min {*}$drops(ap)] - 0.3}] [expr {$cap_y - 0.6}] $drops(ap)
+set an_jog [expr {$ring_t2 + 1.0}]
+spine $spine_x(an) $spine_width [expr {[tcl::mathfunc::min {*}$drops(an)] - 0.3}] [expr {$an_jog + 0.4}] $drops(an)
+
+
+# DIVIDER
+# top leg vdd to vcm, bottom leg vcm to vss, the units joined end to end on m1
+set top_leg [resistors divider_top $top_x0 [expr {$divider_top - [res_half [get divider_top l]]}] 2]
+set bottom_leg [resistors divider_bot $bottom_x0 [expr {$divider_top - [res_half [get divider_bot l]]}] 5]
+set leg_half [dict get $top_leg half]
+set chain [list {*}[dict get $top_leg xs] {*}[dict get $bottom_leg xs]]
+set ends {bottom top bottom top bottom top}
+foreach a [lrange $chain 0 end-1] b [lrange $chain 1 end] end $ends {
+    lassign [dict get [expr {$a in [dict get $top_leg xs] ? $top_leg : $bottom_leg}] $end] y1 y2
+    rect m1 [expr {$a - $leg_half}] $y1 [expr {$b + $leg_half}] $y2
+}
+set last [lindex $chain end]
+rect m1 [expr {$last - $leg_half}] [expr {$ring_b1 - 0.115}] [expr {$last + $leg_half}] [lindex [dict get $bottom_leg bottom] 1]
+lassign [dict get $bottom_leg top] y1 y2
+via1 [expr {$vcm_x - $leg_half}] $y1 [expr {$vcm_x + $leg_half}] $y2
+rect m2 [expr {$vcm_x - 0.4}] [lindex $band(upper,vcm) 0] [expr {$vcm_x + 0.4}] $y2
+
+# vdd on m4 from the spine between the pairs to the divider's top
+set vdd_x [lindex $chain 0]
+lassign [dict get $top_leg top] t1 t2
+stack [expr {$vdd_x - $leg_half}] $t1 [expr {$vdd_x + $leg_half}] $t2
+lassign $band(upper,vdd) v1 v2
+set vdd_y1 [expr {($v1 + $v2) / 2 - 0.5}]
+set vdd_y2 [expr {($v1 + $v2) / 2 + 0.5}]
+via3 [expr {$spine_x(vdd) - $half_spine}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
+rect m4 [expr {$vdd_x - $leg_half}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
+rect m4 [expr {$vdd_x - $leg_half}] $vdd_y1 [expr {$vdd_x + $leg_half}] $t2
+pin vdd m4 $vdd_x [expr {($vdd_y1 + $vdd_y2) / 2}]
+
+# INPUT PINS
+foreach net {inp inn} dy {1.0 -1.0} {
+    set y [expr {$pairs_yc + $dy}]
+    set x $spine_x($net)
+    via3 [expr {$x - $half_spine}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
+    rect m4 [expr {$divider_left - 0.3}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
+    pin $net m4 $divider_left $y
+}
+
+# CAPACITORS
+# vcm's capacitor over the termination, the pole capacitors over R_S; bottom plates to the top ring
+lassign [mim cm_cap [expr {$ring_left + 0.5}] $cap_y] cm_plate c1 d1 c2 d2
+set x [lindex $res_xs 1]
+lassign $band(upper,vcm) b1 b2
+via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
+rect m3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
+via3 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
+rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
+
+set pole_x [expr {$ring_right - 0.5 - 13.36}]
+lassign [mim pole_cap $pole_x $cap_y] ap_plate c1 d1 c2 d2
+set ap_top [expr {$d2 + 0.2}]
+set x $spine_x(ap)
+via3 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
+rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
+
+set an_y [expr {$ap_top + 1.5}]
+lassign [mim pole_cap $pole_x $an_y] an_plate c1 d1 c2 d2
+set jog_x [expr {$pole_x - 1.2}]
+set mid [expr {($d1 + $d2) / 2}]
+rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$spine_x(an) + $half_spine}] [expr {$an_jog + 0.4}]
+rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$jog_x + $half_spine}] [expr {$mid + 0.5}]
+via3 [expr {$jog_x - $half_spine}] [expr {$mid - 0.5}] [expr {$jog_x + $half_spine}] [expr {$mid + 0.5}]
+rect m4 [expr {$jog_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
+rect m3 [expr {$an_plate - 1.5}] [expr {$ap_top - 0.5}] [expr {$an_plate - 0.2}] [expr {$an_y + 0.5}]
+
+foreach plate [list $cm_plate $ap_plate] {
+    set x1 [expr {$plate - 1.5}]
+    set x2 [expr {$plate - 0.2}]
+    rect m3 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$cap_y + 0.5}]
+    via1 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$ring_t2 + 0.2}]
+    via2 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$ring_t2 + 0.2}]
+}
+
+# TAIL MIRROR
+# Rows hang below the resistor row. The tails rise to the pairs on m4 and drop onto every row's strap.
+set tail_w [get tail w]
+set diode_w [get diode w]
+if {[get diode nf] != $mirror_rows * $diode_row_nf} {error "the diode's fingers must split evenly over the mirror rows"}
+set half_span [span $size(tail) [expr {2 * [llength $mirror_half_units] + 2}]]
+set diode_span [span $size(diode) [expr {$diode_row_nf + 2}]]
+set mirror_left [expr {$ring_right - 2.0 - 2 * $half_span - $diode_span - 2 * $island_gap}]
+set ib_x [expr {$mirror_left - $slot_first}]
+set mirror_half [expr {$tail_w / 2}]
+set drains [lmap unit $mirror_half_units {expr {$unit == 1 ? "t1" : "t2"}}]
+
+set t1_risers [list [expr {$pre1_x1 + 4.0}] [expr {$pre1_x1 + 11.0}] [expr {$x5 - 3.5}]]
+set t2_risers [list [expr {$pre2_x1 + 1.6}]]
+set mirror_rings [list $ring_b1]
+set ib_drops {}
+for {set r 0} {$r < $mirror_rows} {incr r} {
+    set top [lindex $mirror_rings end]
+    set yc [expr {$top - $ring_gap - [ext 1] - $mirror_half}]
+    lappend mirror_rings [expr {$yc - $mirror_half - [ext 0] - $ring_gap}]
+    new_row $yc $mirror_half
+    set x [expr {$mirror_left + 1.0}]
+    set x [expr {[island $x $yc $size(tail) {*}[unit_lists [lreverse $drains] ib] top] + $island_gap}]
+    set x [expr {[island $x $yc $size(diode) {*}[mirror_lists $diode_row_nf ib ib] top] + $island_gap}]
+    island $x $yc $size(tail) {*}[unit_lists $drains ib] top
+
+    set inner [expr {$diode_w / 2 - 0.15}]
+    set outer [expr {$mirror_half - 0.15}]
+    foreach net {t1 t2} y1 [list [expr {$yc + $inner + 0.45}] [expr {$yc - $outer}]] \
+        y2 [list [expr {$yc + $outer}] [expr {$yc - $inner - 0.45}]] {
+        lassign [strap $net $y1 $y2] x1 x2
+        via2 $x1 $y1 $x2 $y2
+        foreach riser [set ${net}_risers] {
+            via3 [expr {$riser - 0.7}] $y1 [expr {$riser + 0.7}] $y2
+        }
+        set bottom_y($net) $y1
+    }
+    strap ib [expr {$yc + 0.2}] [expr {$yc + $inner}] [expr {$ib_x - $half_spine}]
+    lappend ib_drops [expr {$yc + 0.2}] [expr {$yc + $inner}]
+    strap vss [expr {$yc - $inner}] [expr {$yc - 0.2}] [list $mirror_left $ring_right]
+    foreach x [list $mirror_left $ring_right] {via1 [expr {$x - 0.16}] [expr {$yc - $inner}] [expr {$x + 0.16}] [expr {$yc - 0.2}]}
+    set y [bar ib 1 0 [expr {$ib_x - $half_spine}]]
+    lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]
+}
+set mirror_bottom [lindex $mirror_rings end]
+
+foreach net {t1 t2} {
+    lassign $strap_band($net) s1 s2
+    foreach riser [set ${net}_risers] {
+        via3 [expr {$riser - 0.7}] $s1 [expr {$riser + 0.7}] $s2
+        rect m4 [expr {$riser - 0.7}] $bottom_y($net) [expr {$riser + 0.7}] $s2
+    }
+}
+
+# ib capacitor under the mirror, its top plate reached from the left
+set ib_cap_y [expr {$mirror_bottom - 2.5 - 22.6}]
+lassign [mim ib_cap [expr {$ib_x + 1.4}] $ib_cap_y] ib_plate c1 d1 c2 d2
+set mid [expr {($d1 + $d2) / 2}]
+spine $ib_x $spine_width [expr {$mid - 0.5}] [expr {[tcl::mathfunc::max {*}$ib_drops] + 0.1}] $ib_drops
+via3 [expr {$ib_x - $half_spine}] [expr {$mid - 0.5}] [expr {$ib_x + $half_spine}] [expr {$mid + 0.5}]
+rect m4 [expr {$ib_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
+set x1 [expr {$ib_plate - 1.5}]
+set x2 [expr {$ib_plate - 0.2}]
+rect m3 $x1 [expr {$d2 - 0.5}] $x2 [expr {$mirror_bottom + 0.2}]
+via1 $x1 [expr {$mirror_bottom - 0.2}] $x2 [expr {$mirror_bottom + 0.2}]
+via2 $x1 [expr {$mirror_bottom - 0.2}] $x2 [expr {$mirror_bottom + 0.2}]
+pin ib m3 $ib_x [expr {$mirror_bottom + 3.0}]
+
+# GUARD RINGS
+foreach {y1 y2} [list $ring_b1 $ring_m1 $ring_m1 $ring_m2 $ring_m2 $ring_t2] {
+    ring $ring_left $y1 $ring_right $y2
+}
+ring $divider_left $ring_b1 $ring_left [expr {$divider_top + 1.0}]
+foreach y1 [lrange $mirror_rings 1 end] y2 [lrange $mirror_rings 0 end-1] {
+    ring $mirror_left $y1 $ring_right $y2
+}
+pin vss m1 [expr {$mirror_left + 1.0}] $mirror_bottom
+
+# OUTPUT
+property FIXED_BBOX {}
+box values -2000um -2000um 2000um 2000um
+select area
+move w [um $origin]
+move s [um $origin]
+select clear
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
