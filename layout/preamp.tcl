@@ -162,7 +162,7 @@ foreach net {sp sn} pin_band [list $sp_band $sn_band] {
 set shield_y1 [expr {[lindex $sn_band 1] + 0.5}]
 set shield_y2 [expr {[lindex $sp_band 0] - 0.5}]
 rect m4 [expr {[lindex $strap_x(sp) 1] - 0.8}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
-stack [expr {$ring_right - 0.16}] $shield_y1 [expr {$ring_right + 0.16}] $shield_y2
+stack [expr {$ring_right - 0.3}] $shield_y1 [expr {$ring_right + 0.3}] $shield_y2
 
 # ROWS TO STRAPS
 # same side on m3, far side on m4, each over one unit of its net
@@ -198,7 +198,7 @@ foreach side {upper lower} same {sp sn} far {sn sp} x [list [expr {$pre2_x1 + 3.
 
 # SPINES
 # ap and an from PRE1's straps and PRE2's gate bars up to their capacitors, vdd between the rows' outer buses
-set cap_y [expr {$ring_t2 + 2.5}]
+set cap_y [expr {$ring_t2 + 3.0}]
 foreach net {inp inn} {
     set x $spine_x($net)
     lassign $band(upper,$net) u1 u2
@@ -211,8 +211,8 @@ set x $spine_x(vdd)
 spine $x $spine_width [lindex $band(lower,vdd) 0] [lindex $band(upper,vdd) 1] [list {*}$band(lower,vdd) {*}$band(upper,vdd)]
 lappend drops(ap) {*}$strap_band(ap)
 lappend drops(an) {*}$strap_band(an)
-spine $spine_x(ap) $spine_width [expr {[tcl::mathfunc::min {*}$drops(ap)] - 0.3}] [expr {$cap_y - 0.6}] $drops(ap)
-set an_jog [expr {$ring_t2 + 1.0}]
+spine $spine_x(ap) $spine_width [expr {[tcl::mathfunc::min {*}$drops(ap)] - 0.3}] [expr {$cap_y - 1.6}] $drops(ap)
+set an_jog [expr {$ring_t2 + 0.9}]
 spine $spine_x(an) $spine_width [expr {[tcl::mathfunc::min {*}$drops(an)] - 0.3}] [expr {$an_jog + 0.4}] $drops(an)
 
 
@@ -255,25 +255,35 @@ foreach net {inp inn} dy {1.0 -1.0} {
 }
 
 # CAPACITORS
-# vcm's capacitor over the termination, the pole capacitors over R_S; bottom plates to the top ring
+# vcm's capacitor over the termination, the pole capacitors over R_S. Wires on m3 keep 1.6 um from
+# the plates, and each bottom plate reaches its ring on m2 from a tab.
+proc plate_tie {x1 x2 tab_y1 tab_y2 ring_y} {
+    rect m3 $x1 $tab_y1 $x2 $tab_y2
+    set y1 [expr {min($tab_y1, $ring_y - 0.2)}]
+    set y2 [expr {max($tab_y2, $ring_y + 0.2)}]
+    set inner [expr {$tab_y1 < $ring_y ? $tab_y2 - 0.5 : $tab_y1}]
+    via2 $x1 $inner $x2 [expr {$inner + 0.5}]
+    rect m2 $x1 [expr {min($inner, $ring_y - 0.2)}] $x2 [expr {max($inner + 0.5, $ring_y + 0.2)}]
+    via1 $x1 [expr {$ring_y - 0.2}] $x2 [expr {$ring_y + 0.2}]
+}
 lassign [mim cm_cap [expr {$ring_left + 0.5}] $cap_y] cm_plate c1 d1 c2 d2
 set x [lindex $res_xs 1]
 lassign $band(upper,vcm) b1 b2
 via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
-rect m3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
-via3 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
-rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
+rect m3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
 
 set pole_x [expr {$ring_right - 0.5 - 13.36}]
 lassign [mim pole_cap $pole_x $cap_y] ap_plate c1 d1 c2 d2
 set ap_top [expr {$d2 + 0.2}]
 set x $spine_x(ap)
-via3 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$cap_y - 0.6}]
-rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 1.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
+via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
 
 set an_y [expr {$ap_top + 1.5}]
 lassign [mim pole_cap $pole_x $an_y] an_plate c1 d1 c2 d2
-set jog_x [expr {$pole_x - 1.2}]
+set jog_x [expr {$pole_x - 2.0}]
 set mid [expr {($d1 + $d2) / 2}]
 rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$spine_x(an) + $half_spine}] [expr {$an_jog + 0.4}]
 rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$jog_x + $half_spine}] [expr {$mid + 0.5}]
@@ -282,11 +292,7 @@ rect m4 [expr {$jog_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [ex
 rect m3 [expr {$an_plate - 1.5}] [expr {$ap_top - 0.5}] [expr {$an_plate - 0.2}] [expr {$an_y + 0.5}]
 
 foreach plate [list $cm_plate $ap_plate] {
-    set x1 [expr {$plate - 1.5}]
-    set x2 [expr {$plate - 0.2}]
-    rect m3 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$cap_y + 0.5}]
-    via1 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$ring_t2 + 0.2}]
-    via2 $x1 [expr {$ring_t2 - 0.2}] $x2 [expr {$ring_t2 + 0.2}]
+    plate_tie [expr {$plate - 1.5}] [expr {$plate - 0.2}] [expr {$cap_y - 0.6}] [expr {$cap_y + 0.5}] $ring_t2
 }
 
 # TAIL MIRROR
@@ -345,16 +351,12 @@ foreach net {t1 t2} {
 
 # ib capacitor under the mirror, its top plate reached from the left
 set ib_cap_y [expr {$mirror_bottom - 2.5 - 22.6}]
-lassign [mim ib_cap [expr {$ib_x + 1.4}] $ib_cap_y] ib_plate c1 d1 c2 d2
+lassign [mim ib_cap [expr {$ib_x + 2.0}] $ib_cap_y] ib_plate c1 d1 c2 d2
 set mid [expr {($d1 + $d2) / 2}]
 spine $ib_x $spine_width [expr {$mid - 0.5}] [expr {[tcl::mathfunc::max {*}$ib_drops] + 0.1}] $ib_drops
 via3 [expr {$ib_x - $half_spine}] [expr {$mid - 0.5}] [expr {$ib_x + $half_spine}] [expr {$mid + 0.5}]
 rect m4 [expr {$ib_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
-set x1 [expr {$ib_plate - 1.5}]
-set x2 [expr {$ib_plate - 0.2}]
-rect m3 $x1 [expr {$d2 - 0.5}] $x2 [expr {$mirror_bottom + 0.2}]
-via1 $x1 [expr {$mirror_bottom - 0.2}] $x2 [expr {$mirror_bottom + 0.2}]
-via2 $x1 [expr {$mirror_bottom - 0.2}] $x2 [expr {$mirror_bottom + 0.2}]
+plate_tie [expr {$ib_plate - 1.5}] [expr {$ib_plate - 0.2}] [expr {$d2 - 0.5}] [expr {$d2 + 0.8}] $mirror_bottom
 pin ib m3 $ib_x [expr {$mirror_bottom + 3.0}]
 
 # GUARD RINGS
