@@ -1,6 +1,7 @@
 # SIZES
 # w is the width of one finger in um and nf counts the fingers of one pair side or of one mirror device.
-# Resistor units are the kit's res_high_po at w and l. A resize is an edit of this block.
+# Resistor units are the kit's res_high_po at w and l. The tails' finger counts follow from the mirror
+# rows below. A resize is an edit of this block.
 set size(pre1_pair)   {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 28}
 set size(pre2_pair)   {model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.15 nf 8}
 set size(diode)       {model sky130_fd_pr__nfet_01v8 w 4.0 l 0.5 nf 24}
@@ -36,13 +37,14 @@ set sn_band {27.8 28.435}
 set spine_width 0.8
 set half_spine [expr {$spine_width / 2}]
 
+# poly half length of a resistor unit, and the width of a row of nx units as the generator spaces them
 proc res_half {l} {expr {($l - 0.16) / 2 + 2.16}}
 proc res_span {name nx} {expr {$nx * ([get $name w] + 0.48) - 0.48}}
-set res_w [get unit_res w]
-set res_step [expr {$res_w + 0.48}]
-set res_span [expr {[llength $upper_units] * $res_step - 0.48}]
+# MIM bottom plate as the generator draws it round the capacitor
+proc plate_w {name} {expr {[get $name w] + 1.86}}
+proc plate_h {name} {expr {[get $name l] + 0.4}}
 set ring_right [expr {$edge - 0.8}]
-set res_x0 [expr {$ring_right - 1.0 - $res_span}]
+set res_x0 [expr {$ring_right - 1.0 - [res_span unit_res [llength $upper_units]]}]
 set ring_left [expr {$res_x0 - 1.0}]
 
 set pre1_w [get pre1_pair w]
@@ -53,11 +55,11 @@ set pairs_yc [expr {([lindex $sp_band 0] + [lindex $sp_band 1] + [lindex $sn_ban
 set pairs_half [expr {max($pre1_w, $pre2_w) / 2}]
 set ring_m1 [expr {$pairs_yc - $pairs_half - [ext 3] - $ring_gap}]
 set ring_m2 [expr {$pairs_yc + $pairs_half + [ext 3] + $ring_gap}]
-set res_half [res_half [get unit_res l]]
-set upper_yc [expr {$ring_m2 + 1.0 + $res_half}]
-set ring_t2 [expr {$upper_yc + $res_half + 1.0}]
-set lower_yc [expr {$ring_m1 - 1.0 - $res_half}]
-set ring_b1 [expr {$lower_yc - $res_half - 1.0}]
+set unit_half [res_half [get unit_res l]]
+set upper_yc [expr {$ring_m2 + 1.0 + $unit_half}]
+set ring_t2 [expr {$upper_yc + $unit_half + 1.0}]
+set lower_yc [expr {$ring_m1 - 1.0 - $unit_half}]
+set ring_b1 [expr {$lower_yc - $unit_half - 1.0}]
 
 set pre2_span [span $size(pre2_pair) [expr {2 * $pre2_nf + 2}]]
 set pre1_span [span $size(pre1_pair) [expr {2 * $pre1_nf + 2}]]
@@ -184,7 +186,6 @@ proc riser {net side x} {
 set x4 [lindex $res_xs 4]
 set x5 [lindex $res_xs 5]
 set x6 [lindex $res_xs 6]
-set x7 [lindex $res_xs 7]
 foreach side {upper lower} same {ap an} far {an ap} offset {-0.8 0.8} {
     riser $same $side $x4
     riser $same $side [expr {$x6 - 1.0}]
@@ -214,7 +215,6 @@ lappend drops(an) {*}$strap_band(an)
 spine $spine_x(ap) $spine_width [expr {[tcl::mathfunc::min {*}$drops(ap)] - 0.3}] [expr {$cap_y - 1.6}] $drops(ap)
 set an_jog [expr {$ring_t2 + 0.9}]
 spine $spine_x(an) $spine_width [expr {[tcl::mathfunc::min {*}$drops(an)] - 0.3}] [expr {$an_jog + 0.4}] $drops(an)
-
 
 # DIVIDER
 # top leg vdd to vcm, bottom leg vcm to vss, the units joined end to end on m1
@@ -246,7 +246,7 @@ rect m4 [expr {$vdd_x - $leg_half}] $vdd_y1 [expr {$vdd_x + $leg_half}] $t2
 pin vdd m4 $vdd_x [expr {($vdd_y1 + $vdd_y2) / 2}]
 
 # INPUT PINS
-foreach net {inp inn} dy {1.0 -1.0} {
+foreach net {inp inn} dy {2.5 -2.5} {
     set y [expr {$pairs_yc + $dy}]
     set x $spine_x($net)
     via3 [expr {$x - $half_spine}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
@@ -259,8 +259,6 @@ foreach net {inp inn} dy {1.0 -1.0} {
 # the plates, and each bottom plate reaches its ring on m2 from a tab.
 proc plate_tie {x1 x2 tab_y1 tab_y2 ring_y} {
     rect m3 $x1 $tab_y1 $x2 $tab_y2
-    set y1 [expr {min($tab_y1, $ring_y - 0.2)}]
-    set y2 [expr {max($tab_y2, $ring_y + 0.2)}]
     set inner [expr {$tab_y1 < $ring_y ? $tab_y2 - 0.5 : $tab_y1}]
     via2 $x1 $inner $x2 [expr {$inner + 0.5}]
     rect m2 $x1 [expr {min($inner, $ring_y - 0.2)}] $x2 [expr {max($inner + 0.5, $ring_y + 0.2)}]
@@ -274,7 +272,7 @@ rect m3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] [expr {$cap_y - 
 via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
 rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
 
-set pole_x [expr {$ring_right - 0.5 - 13.36}]
+set pole_x [expr {$ring_right - 0.5 - [plate_w pole_cap]}]
 lassign [mim pole_cap $pole_x $cap_y] ap_plate c1 d1 c2 d2
 set ap_top [expr {$d2 + 0.2}]
 set x $spine_x(ap)
@@ -350,7 +348,7 @@ foreach net {t1 t2} {
 }
 
 # ib capacitor under the mirror, its top plate reached from the left
-set ib_cap_y [expr {$mirror_bottom - 2.5 - 22.6}]
+set ib_cap_y [expr {$mirror_bottom - 2.5 - [plate_h ib_cap]}]
 lassign [mim ib_cap [expr {$ib_x + 2.0}] $ib_cap_y] ib_plate c1 d1 c2 d2
 set mid [expr {($d1 + $d2) / 2}]
 spine $ib_x $spine_width [expr {$mid - 0.5}] [expr {[tcl::mathfunc::max {*}$ib_drops] + 0.1}] $ib_drops
