@@ -7,8 +7,8 @@ XRtn inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 
 * COMMON-MODE DIVIDER
 * 10k over 32k sets 0.76 vdd, which keeps PRE1's tail out of triode at ss_hot_low. Drawn as series
-* units of 21.5 and 27.5 um; each unit adds its own contact heads, about 220 ohm, so both legs are near
-* 3% high and the ratio stays within 0.2%.
+* units of 21.5 and 27.5 um. Each unit brings its own contact heads of about 220 ohm, so both legs are
+* about 3% high and vcm moves by 0.2%.
 XRcmt1 vdd cmt vss sky130_fd_pr__res_high_po w=1.41 l=21.5 mult=1 m=1
 XRcmt2 cmt vcm vss sky130_fd_pr__res_high_po w=1.41 l=21.5 mult=1 m=1
 XRcmb1 vcm cmb1 vss sky130_fd_pr__res_high_po w=1.41 l=27.5 mult=1 m=1
