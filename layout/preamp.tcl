@@ -91,20 +91,19 @@ proc unit_xs {units nets} {
     return $xs
 }
 
-# Each group has two inner buses over the pads facing the pairs, the first net of a group on the one
-# nearer the pairs, and one outer bus to vdd or vcm.
+# The termination has two inner buses over the pads facing the pairs, inp on the one nearer the pairs.
+# The loads and R_S have no bus: each of their units takes its own riser from a via patch at the pad's
+# edge facing the pairs, so no signal bus runs over a pad of the other side. One outer bus a group
+# goes to vdd or vcm.
 foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {upper lower} dir {-1 1} {
     lassign [dict get $pads [expr {$dir < 0 ? "bottom" : "top"}]] y1 y2
     set near [expr {$dir < 0 ? [list $y1 [expr {$y1 + 0.8}]] : [list [expr {$y2 - 0.8}] $y2]}]
     set far [expr {$dir < 0 ? [list [expr {$y2 - 0.8}] $y2] : [list $y1 [expr {$y1 + 0.8}]]}]
-    foreach {a b} {inp inn ap an sp sn} {
-        set band($side,$a) $near
-        set band($side,$b) $far
-        foreach net [list $a $b] {
-            set reach [expr {$net in {inp inn} ? $spine_x($net) : {}}]
-            bus [unit_xs $units $net] $pad_half {*}$band($side,$net) $reach
-        }
+    foreach net {inp inn} strip_band [list $near $far] {
+        set band($side,$net) $strip_band
+        bus [unit_xs $units $net] $pad_half {*}$strip_band $spine_x($net)
     }
+    foreach net {ap an sp sn} {set band($side,$net) $near}
     set outer [dict get $pads [expr {$dir < 0 ? "top" : "bottom"}]]
     set band($side,vdd) $outer
     set band($side,vcm) $outer
@@ -112,21 +111,37 @@ foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {u
     bus [unit_xs $units {inp inn}] $pad_half {*}$outer [expr {$side eq "upper" ? $vcm_x : {}}]
 }
 
+# riser places: PRE1's loads over their own units, R_S inside the units next to PRE2, the far risers
+# over their own drain strips
+set x4 [lindex $res_xs 4]
+set x5 [lindex $res_xs 5]
+set x6 [lindex $res_xs 6]
+set load_far_x(upper) [expr {$x5 + 1.6}]
+set load_far_x(lower) [expr {$x5 - 0.8}]
+set s_near_x [expr {[lindex $res_xs 7] + $pad_half - 0.45}]
+set s_half 0.25
+
 # PRE1
-# Drains ap above the tail strap and an below it. Each resistor row reaches the strap on its own side
-# on m3 and the far strap on m4.
+# Drains ap above the tail strap and an below it, both near the strip ends and clear of the tail strap.
+# Each resistor row reaches the strap on its own side on m3 and the far strap on m4, through gaps in
+# the tail strap's m3.
 new_row $pairs_yc [expr {$pre1_w / 2}]
 island $pre1_x1 $pairs_yc $size(pre1_pair) {*}[pair_lists $pre1_nf inp inn an ap t1]
-lassign [straps $pairs_yc [expr {$pre1_w / 2 - 0.15}] 3] pre1_top pre1_tail pre1_bottom
+lassign [end_straps $pairs_yc [expr {$pre1_w / 2}] 0.7 1.0 0.35] pre1_top pre1_tail pre1_bottom
 foreach net {ap t1 an} strip_band [list $pre1_top $pre1_tail $pre1_bottom] {
-    lassign [strap $net {*}$strip_band] x1 x2
-    via2 $x1 [lindex $strip_band 0] $x2 [lindex $strip_band 1]
+    lassign $strip_band y1 y2
+    lassign [strap $net $y1 $y2] x1 x2
     set strap_band($net) $strip_band
     set strap_x($net) [list $x1 $x2]
     if {$net eq "t1"} continue
-    rect m2 $x2 [lindex $strip_band 0] [expr {$spine_x($net) + $half_spine}] [lindex $strip_band 1]
-    via2 [expr {$spine_x($net) - $half_spine}] [lindex $strip_band 0] [expr {$spine_x($net) + $half_spine}] [lindex $strip_band 1]
+    rect m2 $x2 $y1 [expr {$spine_x($net) + $half_spine}] $y2
+    via2 [expr {$spine_x($net) - $half_spine}] $y1 [expr {$spine_x($net) + $half_spine}] $y2
 }
+set windows {}
+foreach side {lower upper} {
+    lappend windows [expr {$load_far_x($side) - $half_spine - 0.3}] [expr {$load_far_x($side) + $half_spine + 0.3}]
+}
+cover [lindex $strap_x(t1) 0] [lindex $pre1_tail 0] [lindex $strap_x(t1) 1] [lindex $pre1_tail 1] $windows
 foreach net {inp inn} level {0 2} {
     set x $spine_x($net)
     set top [bar $net 1 $level [expr {$x - $half_spine}]]
@@ -135,16 +150,22 @@ foreach net {inp inn} level {0 2} {
 }
 
 # PRE2
-# sp above the tail strap and sn below, in line with the pin bands
+# sp and sn on m2 alone at the strip ends, the tail strap between them. The far risers run over
+# drain strips of their own net.
 new_row $pairs_yc [expr {$pre2_w / 2}]
 island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t2]
-lassign [straps $pairs_yc [expr {$pre2_w / 2 - 0.15}] 3] pre2_top pre2_tail pre2_bottom
+lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.5 0.7 0.35] pre2_top pre2_tail pre2_bottom
 foreach net {sp t2 sn} strip_band [list $pre2_top $pre2_tail $pre2_bottom] {
-    lassign [strap $net {*}$strip_band] x1 x2
-    via2 $x1 [lindex $strip_band 0] $x2 [lindex $strip_band 1]
     set strap_band($net) $strip_band
-    set strap_x($net) [list $x1 $x2]
+    set strap_x($net) [strap $net {*}$strip_band]
 }
+set s_far_x(sp) [lindex [strip_xs sp] 1]
+set s_far_x(sn) [lindex [strip_xs sn] 2]
+set windows {}
+foreach net {sp sn} {
+    lappend windows [expr {$s_far_x($net) - $s_half - 0.3}] [expr {$s_far_x($net) + $s_half + 0.3}]
+}
+cover [lindex $strap_x(t2) 0] [lindex $pre2_tail 0] [lindex $strap_x(t2) 1] [lindex $pre2_tail 1] $windows
 foreach net {ap an} level {0 2} {
     set x $spine_x($net)
     set top [bar $net 1 $level [expr {$x - $half_spine}]]
@@ -152,54 +173,55 @@ foreach net {ap an} level {0 2} {
     lappend drops($net) [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
 }
 
+# ROWS TO STRAPS
+# same side on m3, far side on m4, each from a patch on one unit of its net
+proc riser {net side x half} {
+    global band strap_band
+    lassign $band($side,$net) b1 b2
+    lassign $strap_band($net) s1 s2
+    set x1 [expr {$x - $half}]
+    set x2 [expr {$x + $half}]
+    via1 $x1 $b1 $x2 $b2
+    via2 $x1 $b1 $x2 $b2
+    via2 $x1 $s1 $x2 $s2
+    if {($side eq "upper") == ($net in {ap sp})} {
+        rect m3 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
+    } else {
+        via3 $x1 $b1 $x2 $b2
+        via3 $x1 $s1 $x2 $s2
+        rect m4 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
+    }
+}
+foreach side {upper lower} same {ap an} far {an ap} {
+    riser $same $side $x4 $half_spine
+    riser $same $side [expr {$x6 - 1.0}] $half_spine
+    riser $far $side $load_far_x($side) $half_spine
+}
+foreach side {upper lower} same {sp sn} far {sn sp} {
+    riser $same $side $s_near_x $s_half
+    riser $far $side $s_far_x($far) $s_half
+}
+
 # S PINS
-# sp and sn leave on m4 with a vss shield between them up to the edge
+# sp leaves from the right end of its strap, sn from its far riser. A vss shield runs between the
+# bands up to the edge.
+lassign $strap_x(sp) x1 x2
+lassign $strap_band(sp) y1 y2
+via2 [expr {$x2 - 0.8}] $y1 $x2 $y2
+via3 [expr {$x2 - 0.8}] $y1 $x2 $y2
+rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $x2 $y2
+rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $edge [lindex $sp_band 1]
+rect m4 [expr {$s_far_x(sn) - $s_half}] [lindex $sn_band 0] $edge [lindex $sn_band 1]
 foreach net {sp sn} pin_band [list $sp_band $sn_band] {
-    lassign $strap_x($net) x1 x2
-    lassign $strap_band($net) y1 y2
-    via3 [expr {$x2 - 0.8}] $y1 $x2 $y2
-    rect m4 [expr {$x2 - 0.8}] [lindex $pin_band 0] $edge [lindex $pin_band 1]
     pin $net m4 [expr {$edge - 0.3}] [expr {([lindex $pin_band 0] + [lindex $pin_band 1]) / 2}]
 }
 set shield_y1 [expr {[lindex $sn_band 1] + 0.5}]
 set shield_y2 [expr {[lindex $sp_band 0] - 0.5}]
-rect m4 [expr {[lindex $strap_x(sp) 1] - 0.8}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
+rect m4 [expr {$x2 - 0.8}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
 stack [expr {$ring_right - 0.3}] $shield_y1 [expr {$ring_right + 0.3}] $shield_y2
 
-# ROWS TO STRAPS
-# same side on m3, far side on m4, each over one unit of its net
-proc riser {net side x} {
-    global band strap_band half_spine
-    lassign $band($side,$net) b1 b2
-    lassign $strap_band($net) s1 s2
-    set near [expr {($side eq "upper") == ($net in {ap sp})}]
-    if {$near} {
-        via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
-        rect m3 [expr {$x - $half_spine}] [expr {min($b1, $s1)}] [expr {$x + $half_spine}] [expr {max($b2, $s2)}]
-    } else {
-        via2 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
-        via3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] $b2
-        via3 [expr {$x - $half_spine}] $s1 [expr {$x + $half_spine}] $s2
-        rect m4 [expr {$x - $half_spine}] [expr {min($b1, $s1)}] [expr {$x + $half_spine}] [expr {max($b2, $s2)}]
-    }
-}
-set x4 [lindex $res_xs 4]
-set x5 [lindex $res_xs 5]
-set x6 [lindex $res_xs 6]
-foreach side {upper lower} same {ap an} far {an ap} offset {-0.8 0.8} {
-    riser $same $side $x4
-    riser $same $side [expr {$x6 - 1.0}]
-    riser $far $side [expr {$x5 + $offset}]
-}
-set pre2_s_x [expr {$pre2_x1 + 2.0}]
-foreach side {upper lower} same {sp sn} far {sn sp} x [list [expr {$pre2_x1 + 3.6}] [expr {$pre2_x1 + 4.8}]] {
-    riser $same $side $pre2_s_x
-    riser $far $side $x
-}
-
 # SPINES
-# ap and an from PRE1's straps and PRE2's gate bars up to their capacitors, vdd between the rows' outer buses
-set cap_y [expr {$ring_t2 + 3.0}]
+# ap and an from PRE1's straps to PRE2's gate bars, vdd between the rows' outer buses
 foreach net {inp inn} {
     set x $spine_x($net)
     lassign $band(upper,$net) u1 u2
@@ -210,11 +232,11 @@ set x $spine_x(vcm)
 spine $x $spine_width [lindex $band(lower,vcm) 0] [lindex $band(upper,vcm) 1] [list {*}$band(lower,vcm) {*}$band(upper,vcm)]
 set x $spine_x(vdd)
 spine $x $spine_width [lindex $band(lower,vdd) 0] [lindex $band(upper,vdd) 1] [list {*}$band(lower,vdd) {*}$band(upper,vdd)]
-lappend drops(ap) {*}$strap_band(ap)
-lappend drops(an) {*}$strap_band(an)
-spine $spine_x(ap) $spine_width [expr {[tcl::mathfunc::min {*}$drops(ap)] - 0.3}] [expr {$cap_y - 1.6}] $drops(ap)
-set an_jog [expr {$ring_t2 + 0.9}]
-spine $spine_x(an) $spine_width [expr {[tcl::mathfunc::min {*}$drops(an)] - 0.3}] [expr {$an_jog + 0.4}] $drops(an)
+foreach net {ap an} {
+    lappend drops($net) {*}$strap_band($net)
+    spine $spine_x($net) $spine_width [expr {[tcl::mathfunc::min {*}$drops($net)] - 0.3}] \
+        [expr {[tcl::mathfunc::max {*}$drops($net)] + 0.3}] $drops($net)
+}
 
 # DIVIDER
 # top leg vdd to vcm, bottom leg vcm to vss, the units joined end to end on m1
@@ -264,6 +286,7 @@ proc plate_tie {x1 x2 tab_y1 tab_y2 ring_y} {
     rect m2 $x1 [expr {min($inner, $ring_y - 0.2)}] $x2 [expr {max($inner + 0.5, $ring_y + 0.2)}]
     via1 $x1 [expr {$ring_y - 0.2}] $x2 [expr {$ring_y + 0.2}]
 }
+set cap_y [expr {$ring_t2 + 3.0}]
 lassign [mim cm_cap [expr {$ring_left + 0.5}] $cap_y] cm_plate c1 d1 c2 d2
 set x [lindex $res_xs 1]
 lassign $band(upper,vcm) b1 b2
@@ -275,18 +298,22 @@ rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}
 set pole_x [expr {$ring_right - 0.5 - [plate_w pole_cap]}]
 lassign [mim pole_cap $pole_x $cap_y] ap_plate c1 d1 c2 d2
 set ap_top [expr {$d2 + 0.2}]
-set x $spine_x(ap)
-via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
-rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
-
 set an_y [expr {$ap_top + 1.5}]
+
+# ap and an cross the upper row over their own units, so they pass no pad of R_S
+set x [expr {$x6 - 1.0}]
+set entry [expr {$c1 + 1.0}]
+rect m3 [expr {$x - $half_spine}] [lindex $band(upper,ap) 1] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$entry + $half_spine}] [expr {$cap_y - 1.6}]
+rect m4 [expr {$entry - $half_spine}] [expr {$cap_y - 2.4}] [expr {$entry + $half_spine}] [expr {$d1 + 1.5}]
+
 lassign [mim pole_cap $pole_x $an_y] an_plate c1 d1 c2 d2
-set jog_x [expr {$pole_x - 2.0}]
+set x $load_far_x(upper)
 set mid [expr {($d1 + $d2) / 2}]
-rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$spine_x(an) + $half_spine}] [expr {$an_jog + 0.4}]
-rect m3 [expr {$jog_x - $half_spine}] [expr {$an_jog - 0.4}] [expr {$jog_x + $half_spine}] [expr {$mid + 0.5}]
-via3 [expr {$jog_x - $half_spine}] [expr {$mid - 0.5}] [expr {$jog_x + $half_spine}] [expr {$mid + 0.5}]
-rect m4 [expr {$jog_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
+rect m3 [expr {$x - $half_spine}] [lindex $band(upper,an) 0] [expr {$x + $half_spine}] [expr {$mid + 0.5}]
+via3 [expr {$x - $half_spine}] [expr {$mid - 0.5}] [expr {$x + $half_spine}] [expr {$mid + 0.5}]
+rect m4 [expr {$x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
 rect m3 [expr {$an_plate - 1.5}] [expr {$ap_top - 0.5}] [expr {$an_plate - 0.2}] [expr {$an_y + 0.5}]
 
 foreach plate [list $cm_plate $ap_plate] {
@@ -306,7 +333,8 @@ set mirror_half [expr {$tail_w / 2}]
 set drains [lmap unit $mirror_half_units {expr {$unit == 1 ? "t1" : "t2"}}]
 
 set t1_risers [list [expr {$pre1_x1 + 4.0}] [expr {$pre1_x1 + 11.0}] [expr {$x5 - 3.5}]]
-set t2_risers [list [expr {$pre2_x1 + 1.6}]]
+# PRE2's tail rises over a PRE1 load unit and jogs under the pair, so it passes no S wire
+set t2_risers [list [expr {$x6 + 0.6}]]
 set mirror_rings [list $ring_b1]
 set ib_drops {}
 for {set r 0} {$r < $mirror_rows} {incr r} {
@@ -339,13 +367,21 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
 }
 set mirror_bottom [lindex $mirror_rings end]
 
-foreach net {t1 t2} {
-    lassign $strap_band($net) s1 s2
-    foreach riser [set ${net}_risers] {
-        via3 [expr {$riser - 0.7}] $s1 [expr {$riser + 0.7}] $s2
-        rect m4 [expr {$riser - 0.7}] $bottom_y($net) [expr {$riser + 0.7}] $s2
-    }
+lassign $strap_band(t1) s1 s2
+foreach riser $t1_risers {
+    via3 [expr {$riser - 0.7}] $s1 [expr {$riser + 0.7}] $s2
+    rect m4 [expr {$riser - 0.7}] $bottom_y(t1) [expr {$riser + 0.7}] $s2
 }
+lassign $strap_band(t2) s1 s2
+set riser [lindex $t2_risers 0]
+set jog_y1 [expr {$ring_m1 - 0.16}]
+set jog_y2 [expr {$ring_m1 + 0.64}]
+set end_x1 [expr {$pre2_x1 - 0.56}]
+set end_x2 [expr {$pre2_x1 + 0.44}]
+rect m4 [expr {$riser - 0.7}] $bottom_y(t2) [expr {$riser + 0.7}] $jog_y2
+rect m4 [expr {$riser - 0.7}] $jog_y1 $end_x2 $jog_y2
+rect m4 $end_x1 $jog_y1 $end_x2 $s2
+via3 [lindex $strap_x(t2) 0] $s1 $end_x2 $s2
 
 # ib capacitor under the mirror, its top plate reached from the left
 set ib_cap_y [expr {$mirror_bottom - 2.5 - [plate_h ib_cap]}]

@@ -328,3 +328,35 @@ proc unit_lists {drains gate} {
     lappend strips vss
     list $gates $strips
 }
+
+# STRAPS AT THE STRIP ENDS
+# Drain straps of height drain inset from the strip ends, the tail strap of height tail centred
+# between them, top to bottom, for strips of half height half centred on yc.
+proc end_straps {yc half drain tail inset} {
+    set top [expr {$yc + $half - $inset}]
+    set bottom [expr {$yc - $half + $inset}]
+    list [list [expr {$top - $drain}] $top] \
+        [list [expr {$yc - $tail / 2}] [expr {$yc + $tail / 2}]] \
+        [list $bottom [expr {$bottom + $drain}]]
+}
+
+# m3 over an m2 strap, left open over the windows (x pairs, in order) where risers from the far
+# resistor row cross
+proc cover {x1 y1 x2 y2 windows} {
+    set from $x1
+    foreach {w1 w2} $windows {
+        if {$w1 > $from} {via2 $from $y1 $w1 $y2}
+        set from $w2
+    }
+    if {$x2 > $from} {via2 $from $y1 $x2 $y2}
+}
+
+# strip centres of one net in the current row, left to right
+proc strip_xs {net} {
+    set xs {}
+    foreach item $::row(strips) {
+        lassign $item name x
+        if {$name eq $net} {lappend xs $x}
+    }
+    lsort -real $xs
+}
