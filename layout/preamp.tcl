@@ -9,7 +9,7 @@ set size(tail)        {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5}
 set size(unit_res)    {model sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.24}
 set size(divider_top) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 21.5}
 set size(divider_bot) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 27.5}
-set size(pole_cap)    {w 11.5 l 11.5}
+set size(pole_cap)    {w 9.88 l 9.88}
 set size(cm_cap)      {w 31.5 l 31.5}
 set size(ib_cap)      {w 22.2 l 22.2}
 
