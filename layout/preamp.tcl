@@ -92,7 +92,7 @@ proc unit_xs {units nets} {
 }
 
 # The termination has two inner buses over the pads facing the pairs, inp on the one nearer the pairs.
-# The loads and R_S have no bus: each of their units takes its own riser from a via patch at the pad's
+# The loads and R_S have no bus. Each of their units takes its own riser from a via patch at the pad's
 # edge facing the pairs, so no signal bus runs over a pad of the other side. One outer bus a group
 # goes to vdd or vcm.
 foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {upper lower} dir {-1 1} {

@@ -15,11 +15,11 @@ From the bottom up:
 - A resistor row of nine units.
 - The pairs row, PRE1 on the left and PRE2 at the right edge.
 - A second resistor row of nine units.
-- The capacitors: vcm's 2 pF over the termination, and the two PRE1 pole capacitors stacked over R_S.
+- The capacitors: vcm's 2 pF over the termination, and the two PRE1 pole capacitors (9.88 um square) stacked over R_S.
 
 Each resistor row holds, from left to right, four termination units, three PRE1 load units and two R_S units. The common-mode divider stands in its own ring left of the resistor rows, and inp and inn leave on m4 at its left side.
 
-Node S sets about 1 MHz of the equaliser's peak frequency per femtofarad, so PRE2 sits at the right edge between the two R_S pairs. The S straps over PRE2's drains are 7 um long, and along the wire no R_S contact is more than 16 um from the core's edge. sp and sn leave the cell on m4 bands at exactly the y of the core's S bands (sp 29.865 to 30.5 um, sn 27.8 to 28.435 um).
+Node S sets about 1 MHz of the equaliser's peak frequency per femtofarad, so PRE2 sits at the right edge between the two R_S pairs. The S straps over PRE2's drains are 7 um long, and along the wire no R_S contact is more than 16 um from the core's edge. PRE2's tail, ap and an reach their places without passing over an R_S unit, and the tail strap keeps about 0.8 um from each S strap. sp and sn leave the cell on m4 bands at exactly the y of the core's S bands (sp 29.865 to 30.5 um, sn 27.8 to 28.435 um).
 
 PRE1, the mirror, the termination and the divider are not tied to S and take the room above and below the core.
 
@@ -32,12 +32,14 @@ PRE1, the mirror, the termination and the divider are not tied to S and take the
 
 ## Wiring
 
-- In each resistor row, two m2 buses run over the contacts that face the pairs, one bus a side for each group. The far contacts share one m2 bus to vdd (loads and R_S) or to vcm (termination).
-- Each pair has three m2 straps with m3 over them: the drains above and below and the tail in the middle, so the tail strap separates sp from sn. A resistor row reaches the drain strap on its own side on m3 and the strap on the far side on m4.
-- ap and an reach PRE2's gate bars through m3 spines in a channel between the pairs, and the spines carry on up to the pole capacitors. vdd joins the two rows' outer buses on a third spine there and runs to the divider on m4.
+- In each resistor row, the termination has two m2 buses over the contacts that face the pairs, one a side. The PRE1 loads and R_S have no bus. Each of their units is reached by its own riser from a via patch at that contact, so no signal bus runs over a unit of the other side. The far contacts share one m2 bus to vdd (loads and R_S) or to vcm (termination).
+- Each pair has three m2 straps. The drain straps lie near the strip ends (ap and sp above, an and sn below), 0.35 um in from the ends, and the tail strap is centred between them with about 0.8 um (PRE2) or 0.95 um (PRE1) of space on either side. Only the tail strap carries m3. The drain straps are 0.7 um high in PRE1 and 0.5 um in PRE2, and the tail straps 1.0 and 0.7 um.
+- A resistor row reaches the drain strap on its own side on m3 and the strap on the far side on m4. The far risers pass through gaps in the tail strap's m3, and in PRE2 they run over a drain strip of their own net.
+- sp leaves from the right end of its strap and sn from its far riser, so the two m4 bands run from there to the edge. A vss m4 shield runs between the bands up to 0.3 um from the edge.
+- ap and an reach PRE2's gate bars through short m3 spines in the channel between the pairs. vdd joins the two rows' outer buses on a third spine there and runs to the divider on m4.
+- ap and an reach their pole capacitors from the upper resistor row over units of their own: ap on m3 from a riser over its inner unit, an on m3 from its far riser. Neither passes over an R_S unit.
 - inp and inn reach PRE1's gate bars and the termination buses through spines left of PRE1, with vcm's spine next to them.
-- The PRE1 tail leaves its strap on three 1.4 um m4 risers and the PRE2 tail on one, and both drop onto their straps in every mirror row.
-- A vss m4 shield runs between the sp and sn bands up to 0.3 um from the edge.
+- The PRE1 tail leaves its strap on three 1.4 um m4 risers. The PRE2 tail rises on m4 over the lower row's inner an unit, jogs right just above the ring under the pairs, and climbs onto the left end of its strap, away from every S wire. Both tails drop onto their straps in every mirror row.
 - Top plates of the capacitors are reached on m4 from below or from the left, away from the bottom plate contact that the generator draws on the right. Bottom plates reach a guard ring on m2 from an m3 tab, and m3 wires keep 1.6 um from every plate.
 
 ## Pins
@@ -54,7 +56,7 @@ PRE1, the mirror, the termination and the divider are not tied to S and take the
 
 ## Schematic changes
 
-The divider in `circuits/preamp.spice` is written as the series units that are drawn (2 x 21.5 um and 5 x 27.5 um at w = 1.41), so that LVS compares like with like. The total lengths are unchanged, but each unit brings its own contact heads of about 220 ohm. The top leg is 2.8% and the bottom leg 3.5% higher than the single long devices, and vcm moves from 0.7583 to 0.7597 of vdd at tt. Every other device keeps its schematic line. Magic extracts the resistors as `sky130_fd_pr__res_high_po_5p73` and `_1p41` without a width, and signoff matches them to the schematic's `sky130_fd_pr__res_high_po` at w = 5.73 and 1.41. The kit's models for the two names are the same device, so the extraction simulates as the schematic does.
+The divider in `circuits/preamp.spice` is written as the series units that are drawn (2 x 21.5 um and 5 x 27.5 um at w = 1.41), so that LVS compares like with like. The total lengths are unchanged, but each unit brings its own contact heads of about 220 ohm. The top leg is 2.8% and the bottom leg 3.5% higher than the single long devices, and vcm moves from 0.7583 to 0.7597 of vdd at tt. The pole capacitors are 9.88 um square instead of 11.5 um, so that each, with the drawn wiring on its node, gives what the 11.5 um capacitor gave the schematic alone (see Extracted wiring). Every other device keeps its schematic line. Magic extracts the resistors as `sky130_fd_pr__res_high_po_5p73` and `_1p41` without a width, and signoff matches them to the schematic's `sky130_fd_pr__res_high_po` at w = 5.73 and 1.41. The kit's models for the two names are the same device, so the extraction simulates as the schematic does.
 
 ## Checks
 
@@ -66,23 +68,34 @@ The divider in `circuits/preamp.spice` is written as the series units that are d
 | ss_hot_low | 87.58 |
 | ff_cold | 84.62 |
 
-These are from `signoff run signoff/preamp.toml -j 2` on 07cf132 (extracted), which ended SIGNOFF PASS in 33 s.
+These are from `signoff run signoff/preamp.toml -j 2` on ef9d104 (extracted), which ended SIGNOFF PASS in 32 s.
 
 The planted fault `termination_unit_open` enters the first termination unit of the upper row as a dummy, so neither of its ends is wired, and LVS reports the mismatch.
 
 ## Extracted wiring
 
-The wiring inside the preamp adds 1366 fF in all (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice). At the signal ports:
+The wiring inside the preamp adds 1337 fF in all (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice). At the signal ports and the internal nodes ap and an, on ef9d104:
 
 | Net | Wiring (fF) | Of which to vss (fF) | Largest couplings (fF) |
 |---|---|---|---|
-| sp | 17.7 | 3.9 | t2 7.9, sn 2.5, ap 1.5, an 1.3 |
-| sn | 17.4 | 3.9 | t2 8.2, sp 2.5, ap 1.2, an 0.9 |
-| inp | 40.3 | 12.1 | inn 16.1, an 4.8, t1 3.3, ap 2.4 |
-| inn | 42.4 | 14.8 | inp 16.1, ap 3.9, vcm 3.3, t1 2.9 |
+| sp | 14.2 | 3.7 | t2 6.6, sn 1.6, ap 0.9, an 0.9, vdd 0.5 |
+| sn | 13.9 | 3.8 | t2 6.3, sp 1.6, ap 1.0, an 0.6, vdd 0.5 |
+| ap | 62.1 | 17.1 | t1 27.8, an 6.7, inn 3.2, vdd 2.3, inp 1.8 |
+| an | 65.4 | 20.6 | t1 27.7, ap 6.7, inp 4.2, vdd 2.8, t2 1.1 |
+| inp | 39.4 | 12.1 | inn 16.1, an 4.2, t1 3.6, ap 1.8 |
+| inn | 41.9 | 15.0 | inp 16.1, vcm 3.3, ap 3.2, t1 3.1 |
 | ib | 488 | 286 | t1 141, t2 60 |
-| vdd | 29.8 | 17.5 | an 3.6, vcm 3.4, ap 2.1 |
+| vdd | 30.0 | 17.7 | vcm 3.4, an 2.8, ap 2.3 |
 
-Most of the S wiring couples to PRE2's tail, between the drain and source strips inside the pair, and sp sees sn through 2.5 fF. The internal nodes ap and an carry 78 and 82 fF, of which 32 and 33 fF couple to PRE1's tail inside the pair, 12 fF between the two, and 21 and 24 fF to vss.
+Before the straps were moved to the strip ends (112a587), sp and sn carried 17.7 and 17.4 fF (t2 7.9 and 8.2, sn to sp 2.5), and ap and an 78 and 82 fF (t1 32 and 33, 12.3 between them).
 
-This wiring adds to the 0.27 pF pole capacitors. On the bench above, swept from 100 MHz up, the extracted preamp's gain from the source to S falls 3 dB at 4.44 GHz at tt, against 5.38 GHz for the schematic (5.07 against 6.22 GHz at ss_hot_low and 5.66 against 6.95 GHz at ff_cold). The gain at 100 MHz is unchanged within 0.06 dB. The pole capacitors keep their schematic value here, so the pole's placement against the loops must be checked on the extracted preamp when it joins the whole circuit.
+The design allows 10 fF of wiring on each side of S outside the core, and sp and sn still carry about 4 fF more. Most of what is left belongs to the devices rather than to the wires:
+
+- Inside PRE2, each drain strip faces a tail strip on either side over its full 4 um. Magic gives 0.61 fF for each such pair of strips, which is 4.9 fF a side to t2, plus about 0.5 fF to the gates.
+- Each R_S unit's contact head carries about 1.4 fF to the substrate and 0.17 fF to its vdd head, and the heads of neighbouring units in a row see each other through 0.3 fF. With two units a side and the units interleaved, this is about 4.1 fF a side, of which 0.6 fF is to the other side of S and 0.3 fF to ap or an.
+
+These add up to about 9.5 fF a side before any strap, riser or band is drawn. Meeting 10 fF would need fewer or smaller R_S heads or a PRE2 with fewer drain strips, which are schematic changes. The straps, risers and bands add about 4.7 fF. By the extraction rules' overlap values, about 1 fF of that is where the S straps cross the tail strips and the other side's drain strips, so S straps on m3 over pads on their own strips would be the next step.
+
+Coupling to a common-mode node such as t1 or t2 loads a differential signal as fully as capacitance to vss does, and coupling between the two sides of a pair counts twice. Counted that way, the wiring is 15.7 fF on sp and 15.5 fF on sn, and 68.8 fF on ap and 72.1 fF on an (70.4 fF on average). The pole capacitors take up the latter. A MIM of side s gives 2 s^2 + 0.76 s fF, so the 11.5 um capacitor alone gave the schematic 273.2 fF, and 9.88 um gives 202.7 fF, which with 70.4 fF of wiring makes 273.2 fF.
+
+On the bench above, swept from 100 MHz up, the extracted preamp's gain from the source to S falls 3 dB at 5.14 GHz at tt, 5.84 GHz at ss_hot_low and 6.48 GHz at ff_cold. On 112a587 it fell at 4.44, 5.07 and 5.66 GHz, and the schematic with 11.5 um capacitors falls at 5.38, 6.22 and 6.95 GHz. The wiring on S, which has no capacitor of its own to absorb it, is still in these figures.
