@@ -292,6 +292,51 @@ proc resistor {name x y} {
     return $pads
 }
 
+# One row of nx poly resistors of size entry name, unit 0's poly starting at x0 and the row centred
+# on yc. Returns a dict: xs, the unit centres; half, half a contact pad's width; top and bottom, the
+# y ranges of the end pads on m1.
+proc resistors {name x0 yc nx} {
+    set size $::size($name)
+    set model [dict get $size model]
+    set w [dict get $size w]
+    set params [dict merge [sky130::${model}_defaults] \
+        [dict create w $w l [dict get $size l] nx $nx m 1 guard 0]]
+    sky130::${model}_draw $params
+    box values -200um -200um 200um 200um
+    select area xpc
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    select area m1
+    lassign [select bbox] mx1 my1 mx2 my2
+    select clear
+    set g $::grid
+    set dy [expr {$yc - ($gy1 + $gy2) * $g / 2}]
+    place [expr {$x0 - $gx1 * $g + $::origin}] [expr {$dy + $::origin}]
+    set step [expr {$nx > 1 ? (($gx2 - $gx1) * $g - $w) / ($nx - 1) : 0}]
+    set xs {}
+    for {set i 0} {$i < $nx} {incr i} {lappend xs [expr {$x0 + $w / 2 + $i * $step}]}
+    set top [expr {$my2 * $g + $dy}]
+    set bottom [expr {$my1 * $g + $dy}]
+    dict create xs $xs half [expr {$w / 2 - 0.05}] \
+        top [list [expr {$top - 1.95}] $top] bottom [list $bottom [expr {$bottom + 1.95}]]
+}
+
+# m2 bus from y1 to y2 across the pads at xs, dropped onto each with a via
+proc bus {xs half y1 y2 {reach {}}} {
+    foreach x $xs {
+        via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+    set all [concat $xs $reach]
+    rect m2 [expr {[tcl::mathfunc::min {*}$all] - $half}] $y1 [expr {[tcl::mathfunc::max {*}$all] + $half}] $y2
+}
+
+# m1 up to m4 over one rectangle
+proc stack {x1 y1 x2 y2} {
+    via1 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 $x2 $y2
+    via3 $x1 $y1 $x2 $y2
+}
+
 # TURNED CAPACITORS
 # MIM capacitor of size entry name, turned so that the bottom plate's contact strip (m4 over the m3
 # plate, on the right as the kit draws it) lies on side (left, right, top or bottom), which leaves the
@@ -322,4 +367,50 @@ proc mim_turned {name side x y} {
     set dy [expr {$y - $y1}]
     place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
     lmap item $boxes {lassign $item a1 b1 a2 b2; list [expr {$a1 + $dx}] [expr {$b1 + $dy}] [expr {$a2 + $dx}] [expr {$b2 + $dy}]}
+}
+
+# FINGER LISTS BY UNIT
+# units of two fingers round one drain strip, drains naming each unit's drain net, a dummy finger at each end
+proc unit_lists {drains gate} {
+    set gates {-}
+    set strips {vss vss}
+    foreach drain $drains {
+        lappend gates $gate $gate
+        lappend strips $drain vss
+    }
+    lappend gates -
+    lappend strips vss
+    list $gates $strips
+}
+
+# STRAPS AT THE STRIP ENDS
+# Drain straps of height drain inset from the strip ends, the tail strap of height tail centred
+# between them, top to bottom, for strips of half height half centred on yc.
+proc end_straps {yc half drain tail inset} {
+    set top [expr {$yc + $half - $inset}]
+    set bottom [expr {$yc - $half + $inset}]
+    list [list [expr {$top - $drain}] $top] \
+        [list [expr {$yc - $tail / 2}] [expr {$yc + $tail / 2}]] \
+        [list $bottom [expr {$bottom + $drain}]]
+}
+
+# m3 over an m2 strap, left open over the windows (x pairs, in order) where risers from the far
+# resistor row cross
+proc cover {x1 y1 x2 y2 windows} {
+    set from $x1
+    foreach {w1 w2} $windows {
+        if {$w1 > $from} {via2 $from $y1 $w1 $y2}
+        set from $w2
+    }
+    if {$x2 > $from} {via2 $from $y1 $x2 $y2}
+}
+
+# strip centres of one net in the current row, left to right
+proc strip_xs {net} {
+    set xs {}
+    foreach item $::row(strips) {
+        lassign $item name x
+        if {$name eq $net} {lappend xs $x}
+    }
+    lsort -real $xs
 }
