@@ -47,7 +47,7 @@ def s21_codes(model, out):
     axes.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title=f"S21 against tap code, both taps, {CORNER}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="code (lines: model)", fontsize=7, title_fontsize=7, loc="lower left")
-    axes.text(0.99, 0.02, "circles: transistors, extracted core", transform=axes.transAxes, ha="right", fontsize=7)
+    axes.text(0.99, 0.02, "circles: transistors, extracted preamp, core and output", transform=axes.transAxes, ha="right", fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "s21_codes.png", dpi=DPI)
 
@@ -115,7 +115,7 @@ def noise(model, out):
 
 # TABLES
 
-DRAWN = ("core",)
+DRAWN = ("preamp", "core", "output")
 RUN_WORDS = "extracted " + ", ".join(DRAWN)
 LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_low")
 CROSSINGS = ("ff_cold_high", "ff_hot_low")

@@ -60,7 +60,7 @@ These are from the CI run of 542a7ec (`signoff run signoff/core.toml`, extracted
 
 The planted fault `dac_leg_open` drops the first unit of every leg from its leg bar, and LVS reports the mismatch.
 
-Every bench of `signoff/mamdle.toml` simulates this extraction in place of the core's schematic, since the core is listed there with its layout. The wires outside the core keep estimates at its ports in `circuits/mamdle.spice`, sized from these pin positions.
+Every bench of `signoff/mamdle.toml` and `signoff/crossings.toml` simulates this extraction in place of the core's schematic, since the core is listed there with its layout. The preamp abuts the core's left edge, and the wires between the drawn blocks keep estimates at their ports in `circuits/mamdle.spice`, sized from the floorplan (doc/floorplan.md).
 
 ## Extracted against schematic
 
@@ -77,7 +77,7 @@ Both runs are at tt (`signoff sim signoff/mamdle.toml ac --corner tt`, the same 
 
 The extraction lowers the peak by 3.6%, mostly through S, which is worth about 1 MHz of peak a femtofarad, several times as much as a line node. The first floorplan, with each tap under its tail_dac and the pair in the middle, put 33 fF of wiring on each side of S. Placing the pair and the taps by the S pins halved that. The line's sections were then shortened and the wiring taken out of the MIM capacitors at nodes 0, 6 and 8, which centres the extracted peak between 2.24 GHz at ss_hot and 2.74 GHz at ff_cold.
 
-The extraction holds every finger as its own device and about 220 wiring capacitors, so an eye run on it takes about three times as long as on the schematic. The gain margin over 50 mismatch samples at tt on the extracted core is in the record of the runs outside CI.
+Magic writes every finger as its own device, 412 in all, beside about 220 wiring capacitors. The benches simulate `build/extracted/core.merged.spice` instead, which `make extracted` writes with `layout/merge_fingers.py`: the fingers of each schematic transistor are gathered back into that one instance, with its whole width and finger count, and every capacitor is kept as Magic wrote it. Each instance then draws its mismatch once over its whole area, as the schematic does, and an eye run takes about a fifth of the time (the design notes give the figures). signoff checks that this netlist matches the schematic. The gain margin over 50 mismatch samples at tt on the extracted core is in the record of the runs outside CI.
 
 The wiring inside the core adds 922 fF in all (`signoff extract signoff/core.toml core`, build/extracted/core.spice). At the ports it is mostly coupling to neighbouring nets.
 

@@ -64,3 +64,15 @@ The clean-clone CI run of 562b893 spent about 17,500 s in ngspice on 8 cores, 80
 - **Merged fingers.** Magic writes every finger as its own transistor, 412 in the core. `layout/merge_fingers.py` gathers them back into the schematic's own instances (52 in the core, with the shorted dummies merged by net) and copies all 220 of Magic's capacitors unchanged, so coupling stays coupling. Each instance keeps its whole width and finger count and so draws its mismatch once, as the schematic does, with the kit's sigma over the instance's whole area. Fingers merged with m would share one draw at a finger's sigma, which is several times too much. Nominal figures moved by -0.138 mV of eye at ff_hot_low (77.098 to 76.960 mV), +0.006 dB of margin at ff_cold_high, +1 and 0 MHz of peak at ss_hot and ff_cold, and +0.002 and +0.006 dB of boost and LF secondary at ss_hot_low. The mismatch draws now fall on other instances, so the samples are other dies: the least of ten samples moved from 9.179 to 9.071 dB of boost at ss_hot_low, from 3.838 to 3.598 dB of margin at ff_cold_high and from 117.3 to 114.5 mV of eye at tt, each the pessimistic way and each by more than the tolerance. Forty samples at ss_hot_low give the same spread on both netlists (boost sigma 0.194 against 0.187 dB, peak 3.11 against 3.13 MHz, LF secondary 0.087 against 0.089 dB), so the change is in the draw and not in the statistics, and we kept the lever. The eye at ff_hot_low fell from 452 to 96 s.
 - **One pattern to settle, one to measure.** The eye stimulus now holds two PRBS7 periods in place of three. The eye read over the second period alone moved by +0.016 mV at ff_hot_low and by +0.006 mV on the worst eye sample at tt (sample 2, 114.533 to 114.539 mV), since the pattern repeats exactly once settled.
 - **A 4 ps largest step.** The eye is sampled at 64 phases a unit interval, and a 4 ps step still resolves the 30 ps edges. The eye moved by -0.017 mV at ff_hot_low and by -0.095 mV on the worst sample. With the shorter stimulus the eye at ff_hot_low took 45 s, against 452 s for the reference settings.
+
+## Pole capacitors after the preamp and output were drawn
+The first drawn preamp lowered the peak boost by 0.41 dB and the peak by 21 MHz at tt, and the first drawn output stage by 0.21 dB and 4 MHz (signoff sim, bench ac, each block extracted alone). The preamp's cause was about 80 fF of wiring on PRE1's outputs, mostly coupling to PRE1's tail strap and between the two sides, on top of the 0.27 pF MIMs that set PRE1's pole near 6 GHz, so the pole fell to about 4.4 GHz. The output's was 112 to 116 fF on each output against the 30 fF estimated. The strap rework of the preamp cut ap and an to 62 and 65 fF, and each pole MIM now absorbs its node's wiring, counted with the coupling between the two sides twice: PRE1's MIMs are 9.88 um (203 fF) for 273 fF in all, and the output's are 21.9 um (0.98 pF) for 1.1 pF with the block's own wiring. With both blocks drawn and the pole capacitors resized, the boost at tt is 10.77 dB against 10.96 dB before either was drawn.
+
+## Magic's overlap under the MIM plates
+Magic extracts the m4 over a MIM as overlap capacitance to the MIM's m3 bottom plate, although the capacitor's top plate lies between the two. A 23.3 um MIM drawn alone extracts with 48 fF between its plates beside the device itself, about 0.09 fF/um2. In silicon the top plate shields that overlap, so the drawn output's poles carry about 43 fF a side that the chip will not have, and its pole will sit about 4% higher than the extraction puts it. We keep all of Magic's capacitance in the netlists that the benches simulate and size the pole capacitors against it, because the LF secondary peak row has 1.5 dB of room and the boost row is the one that binds.
+
+## Peak frequency after the preamp and output were drawn
+With the drawn preamp (S wiring 14.2 fF a side, mostly coupling to PRE2's tail) and output stage in place of the estimates, the combined peak fell by about 20 MHz at every corner, to 2.222 GHz at ss_hot, 22 MHz inside the row's lower limit, and 2.721 GHz at ff_cold (signoff sim, bench ac, extracted preamp, core and output). The spread from ss_hot to ff_cold stayed at 499 MHz. We shortened the line's sections from 1.235 to 1.2 nH, with the series resistance scaled to keep Q at 8. The peak then reads 2.246 GHz at ss_hot and 2.750 GHz at ff_cold, 46 and 50 MHz inside the limits, and 2.297 and 2.724 GHz at the crossing rows.
+
+## Common-mode fault on the drawn preamp
+The planted fault vcm_low shortened the divider's bottom resistor in the preamp's schematic. Once the preamp was drawn, every bench simulated its extraction, and signoff refuses an extraction that no longer matches the schematic, so the patch could no longer move the headroom row. A slip of unit length in both views broke the layout script's leg wiring, so we planted a slip that keeps every device: the common-mode tap taken one unit down the bottom leg in the schematic and in the layout alike. LVS still matches, the divider reads about 0.61 of vdd, and the headroom row falls to 29 mV at ss_hot and -35 mV at ss_hot_low.
