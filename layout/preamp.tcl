@@ -157,7 +157,7 @@ island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t
 lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.5 0.7 0.35] pre2_top pre2_tail pre2_bottom
 foreach net {sp t2 sn} strip_band [list $pre2_top $pre2_tail $pre2_bottom] {
     set strap_band($net) $strip_band
-    set strap_x($net) [strap $net {*}$strip_band]
+    set strap_x($net) [expr {$net eq "t2" ? [strap $net {*}$strip_band] : [high_strap $net {*}$strip_band]}]
 }
 set s_far_x(sp) [lindex [strip_xs sp] 1]
 set s_far_x(sn) [lindex [strip_xs sn] 2]
@@ -183,7 +183,7 @@ proc riser {net side x half} {
     set x2 [expr {$x + $half}]
     via1 $x1 $b1 $x2 $b2
     via2 $x1 $b1 $x2 $b2
-    via2 $x1 $s1 $x2 $s2
+    if {$net ni {sp sn}} {via2 $x1 $s1 $x2 $s2}
     if {($side eq "upper") == ($net in {ap sp})} {
         rect m3 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
     } else {
@@ -207,7 +207,6 @@ foreach side {upper lower} same {sp sn} far {sn sp} {
 # bands up to the edge.
 lassign $strap_x(sp) x1 x2
 lassign $strap_band(sp) y1 y2
-via2 [expr {$x2 - 0.8}] $y1 $x2 $y2
 via3 [expr {$x2 - 0.8}] $y1 $x2 $y2
 rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $x2 $y2
 rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $edge [lindex $sp_band 1]

@@ -414,3 +414,20 @@ proc strip_xs {net} {
     }
     lsort -real $xs
 }
+
+# m3 strap across the strips of one net, y1 to y2, reached from each strip through an m2 pad
+proc high_strap {net y1 y2} {
+    global row
+    set xs {}
+    foreach item $row(strips) {
+        lassign $item name x
+        if {$name ne $net} continue
+        via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        via2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+        lappend xs $x
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
+    rect m3 $x1 $y1 $x2 $y2
+    return [list $x1 $x2]
+}
