@@ -154,7 +154,7 @@ foreach net {inp inn} level {0 2} {
 # drain strips of their own net.
 new_row $pairs_yc [expr {$pre2_w / 2}]
 island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t2]
-lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.5 0.7 0.35] pre2_top pre2_tail pre2_bottom
+lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.45 0.7 0.35] pre2_top pre2_tail pre2_bottom
 foreach net {sp t2 sn} strip_band [list $pre2_top $pre2_tail $pre2_bottom] {
     set strap_band($net) $strip_band
     set strap_x($net) [expr {$net eq "t2" ? [strap $net {*}$strip_band] : [high_strap $net {*}$strip_band]}]
