@@ -150,8 +150,8 @@ foreach net {inp inn} level {0 2} {
 }
 
 # PRE2
-# sp and sn on m2 alone at the strip ends, the tail strap between them. The far risers run over
-# drain strips of their own net.
+# sp and sn on m3 alone at the strip ends, the tail strap between them. m3 keeps S further from the
+# gates and tail strips that the straps cross. The far risers run over drain strips of their own net.
 new_row $pairs_yc [expr {$pre2_w / 2}]
 island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t2]
 lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.45 0.7 0.35] pre2_top pre2_tail pre2_bottom

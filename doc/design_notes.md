@@ -57,3 +57,19 @@ The first large-signal solution divided each correction of v(S) by the small-sig
 
 ## Static curves in one netlist
 The first large-signal testbench held five instances (three cores among them) in one netlist and swept each in turn, so every sweep solved all five: 100 s at tt. One core now serves the buffer and both taps, each sweep moving one port while the others stay at the operating point, and the sweeps take 10 mV steps. The whole model bench fell from 153 s to 59 s at tt (signoff sim, run alone).
+
+## Wiring on node S in the drawn preamp
+Node S is worth about 1 MHz of the peak frequency per femtofarad, and the budget is 10 fF of wiring a side outside the core, counted as every capacitor on sp or sn in Magic's extraction (`signoff extract signoff/preamp.toml preamp`). The first cut carried 17.7 fF on sp (t2 7.9, vss 3.9, sn 2.5). Moving PRE2's drain straps to the strip ends, with m3 on the tail strap alone, one riser a resistor unit and no bus, gave 14.2 fF on sp and 13.9 fF on sn. A PRE2 island and two R_S units extracted alone carry about 9.5 fF a side, 4.9 fF of it between drain and tail strips inside PRE2 and 4.1 fF on the R_S contact heads, so only the remaining 4 to 5 fF belonged to the wires.
+
+The third attempt changed one thing at a time. Counting each total with the coupling between sp and sn twice, as the differential half circuit sees it:
+
+| Step | sp (fF) | sn (fF) | Weighted, sp (fF) |
+|---|---|---|---|
+| Strap rework | 14.16 | 13.88 | 15.73 |
+| vss shield between the bands removed | 14.04 | 13.76 | 15.78 |
+| S straps on m3, shield kept | 13.93 | 13.81 | 15.53 |
+| Outer R_S units dropped beside PRE2 instead of over it | 13.96 | 13.90 | 15.71 |
+| S straps on m3, 0.45 um high | 13.86 | 13.75 | 15.44 |
+| The same without the shield | 13.74 | 13.63 | 15.48 |
+
+The m3 straps lie further from the gates and tail strips that they cross, and the narrower straps face the tail strap over a wider gap. The drops beside PRE2 ran side by side and raised the coupling between sp and sn to 1.75 fF. Straps 0.4 um high leave too little room for the via cuts. The shield costs 0.3 fF to vss and saves 0.17 fF between the sides, so it stays. The final drawing carries 13.9 fF on sp and 13.75 fF on sn, about 4.3 fF a side above the devices' own 9.5 fF. Reaching 10 fF needs fewer or smaller R_S heads or fewer drain strips in PRE2, which are schematic changes.

@@ -33,7 +33,7 @@ PRE1, the mirror, the termination and the divider are not tied to S and take the
 ## Wiring
 
 - In each resistor row, the termination has two m2 buses over the contacts that face the pairs, one a side. The PRE1 loads and R_S have no bus. Each of their units is reached by its own riser from a via patch at that contact, so no signal bus runs over a unit of the other side. The far contacts share one m2 bus to vdd (loads and R_S) or to vcm (termination).
-- Each pair has three m2 straps. The drain straps lie near the strip ends (ap and sp above, an and sn below), 0.35 um in from the ends, and the tail strap is centred between them with about 0.8 um (PRE2) or 0.95 um (PRE1) of space on either side. Only the tail strap carries m3. The drain straps are 0.7 um high in PRE1 and 0.5 um in PRE2, and the tail straps 1.0 and 0.7 um.
+- Each pair has three straps. The drain straps lie near the strip ends (ap and sp above, an and sn below), 0.35 um in from the ends, and the tail strap is centred between them with about 0.85 um (PRE2) or 0.95 um (PRE1) of space on either side. PRE1's straps are on m2, 0.7 um high for the drains and 1.0 um for the tail. PRE2's tail strap is 0.7 um of m2 under m3. Its S straps are 0.45 um of m3 alone, reached from each drain strip through an m2 pad, so that they lie further from the gates and the tail strips that they cross.
 - A resistor row reaches the drain strap on its own side on m3 and the strap on the far side on m4. The far risers pass through gaps in the tail strap's m3, and in PRE2 they run over a drain strip of their own net.
 - sp leaves from the right end of its strap and sn from its far riser, so the two m4 bands run from there to the edge. A vss m4 shield runs between the bands up to 0.3 um from the edge.
 - ap and an reach PRE2's gate bars through short m3 spines in the channel between the pairs. vdd joins the two rows' outer buses on a third spine there and runs to the divider on m4.
@@ -68,18 +68,18 @@ The divider in `circuits/preamp.spice` is written as the series units that are d
 | ss_hot_low | 87.58 |
 | ff_cold | 84.62 |
 
-These are from `signoff run signoff/preamp.toml -j 2` on ef9d104 (extracted), which ended SIGNOFF PASS in 32 s.
+These are from `signoff run signoff/preamp.toml -j 2` on 802bbe9 (extracted), which ended SIGNOFF PASS.
 
 The planted fault `termination_unit_open` enters the first termination unit of the upper row as a dummy, so neither of its ends is wired, and LVS reports the mismatch.
 
 ## Extracted wiring
 
-The wiring inside the preamp adds 1337 fF in all (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice). At the signal ports and the internal nodes ap and an, on ef9d104:
+The wiring inside the preamp adds 1336 fF in all (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice). At the signal ports and the internal nodes ap and an, on 802bbe9:
 
 | Net | Wiring (fF) | Of which to vss (fF) | Largest couplings (fF) |
 |---|---|---|---|
-| sp | 14.2 | 3.7 | t2 6.6, sn 1.6, ap 0.9, an 0.9, vdd 0.5 |
-| sn | 13.9 | 3.8 | t2 6.3, sp 1.6, ap 1.0, an 0.6, vdd 0.5 |
+| sp | 13.9 | 3.8 | t2 6.3, sn 1.6, an 0.9, ap 0.7, vdd 0.5 |
+| sn | 13.7 | 3.9 | t2 6.2, sp 1.6, ap 0.9, an 0.6, vdd 0.5 |
 | ap | 62.1 | 17.1 | t1 27.8, an 6.7, inn 3.2, vdd 2.3, inp 1.8 |
 | an | 65.4 | 20.6 | t1 27.7, ap 6.7, inp 4.2, vdd 2.8, t2 1.1 |
 | inp | 39.4 | 12.1 | inn 16.1, an 4.2, t1 3.6, ap 1.8 |
@@ -89,13 +89,15 @@ The wiring inside the preamp adds 1337 fF in all (`signoff extract signoff/pream
 
 Before the straps were moved to the strip ends (112a587), sp and sn carried 17.7 and 17.4 fF (t2 7.9 and 8.2, sn to sp 2.5), and ap and an 78 and 82 fF (t1 32 and 33, 12.3 between them).
 
-The design allows 10 fF of wiring on each side of S outside the core, and sp and sn still carry about 4 fF more. Most of what is left belongs to the devices rather than to the wires:
+The design allows 10 fF of wiring on each side of S outside the core, and sp and sn still carry nearly 4 fF more. Most of what is left belongs to the devices rather than to the wires:
 
 - Inside PRE2, each drain strip faces a tail strip on either side over its full 4 um. Magic gives 0.61 fF for each such pair of strips, which is 4.9 fF a side to t2, plus about 0.5 fF to the gates.
 - Each R_S unit's contact head carries about 1.4 fF to the substrate and 0.17 fF to its vdd head, and the heads of neighbouring units in a row see each other through 0.3 fF. With two units a side and the units interleaved, this is about 4.1 fF a side, of which 0.6 fF is to the other side of S and 0.3 fF to ap or an.
 
-These add up to about 9.5 fF a side before any strap, riser or band is drawn. Meeting 10 fF would need fewer or smaller R_S heads or a PRE2 with fewer drain strips, which are schematic changes. The straps, risers and bands add about 4.7 fF. By the extraction rules' overlap values, about 1 fF of that is where the S straps cross the tail strips and the other side's drain strips, so S straps on m3 over pads on their own strips would be the next step.
+These add up to about 9.5 fF a side before any strap, riser or band is drawn. Meeting 10 fF would need fewer or smaller R_S heads or a PRE2 with fewer drain strips, which are schematic changes.
 
-Coupling to a common-mode node such as t1 or t2 loads a differential signal as fully as capacitance to vss does, and coupling between the two sides of a pair counts twice. Counted that way, the wiring is 15.7 fF on sp and 15.5 fF on sn, and 68.8 fF on ap and 72.1 fF on an (70.4 fF on average). The pole capacitors take up the latter. A MIM of side s gives 2 s^2 + 0.76 s fF, so the 11.5 um capacitor alone gave the schematic 273.2 fF, and 9.88 um gives 202.7 fF, which with 70.4 fF of wiring makes 273.2 fF.
+The S wiring has been drawn three times. The first cut gave 17.7 fF on sp and 17.4 fF on sn. Moving the drain straps to the strip ends, with m3 on the tail strap alone, one riser a resistor unit and no bus, gave 14.2 and 13.9 fF. The third attempt put the S straps on m3 (13.9 and 13.8 fF) and narrowed them from 0.5 to 0.45 um (13.9 and 13.75 fF). Taking the vss shield away from between the bands lowered the totals by 0.1 fF but raised the coupling between sp and sn by 0.17 fF, so the shield stays. Dropping the outer R_S units to the bands beside PRE2 instead of over it gave 14.0 and 13.9 fF, because the two drops run side by side. 0.4 um straps leave too little room for the via2 and via3 cuts. The wires now add about 4.3 fF a side to what the devices carry.
 
-On the bench above, swept from 100 MHz up, the extracted preamp's gain from the source to S falls 3 dB at 5.14 GHz at tt, 5.84 GHz at ss_hot_low and 6.48 GHz at ff_cold. On 112a587 it fell at 4.44, 5.07 and 5.66 GHz, and the schematic with 11.5 um capacitors falls at 5.38, 6.22 and 6.95 GHz. The wiring on S, which has no capacitor of its own to absorb it, is still in these figures.
+Coupling to a common-mode node such as t1 or t2 loads a differential signal as fully as capacitance to vss does, and coupling between the two sides of a pair counts twice. Counted that way, the wiring is 15.4 fF on sp and 15.3 fF on sn, and 68.8 fF on ap and 72.1 fF on an (70.4 fF on average). The pole capacitors take up the latter. A MIM of side s gives 2 s^2 + 0.76 s fF, so the 11.5 um capacitor alone gave the schematic 273.2 fF, and 9.88 um gives 202.7 fF, which with 70.4 fF of wiring makes 273.2 fF.
+
+On the bench above, swept from 100 MHz up, the extracted preamp of ef9d104 had its gain from the source to S fall 3 dB at 5.14 GHz at tt, 5.84 GHz at ss_hot_low and 6.48 GHz at ff_cold. On 112a587 it fell at 4.44, 5.07 and 5.66 GHz, and the schematic with 11.5 um capacitors falls at 5.38, 6.22 and 6.95 GHz. The wiring on S, which has no capacitor of its own to absorb it, is still in these figures.
