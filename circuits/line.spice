@@ -10,9 +10,9 @@ XRfarn vdd lfn vdd sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 
 * SECTIONS
 * each inductor is a lumped L with series R = 2 pi 2.5 GHz L / 8, so Q = 8 at 2.5 GHz
-* L = 1.235 nH and C = 0.5 pF give Z0 = 49.7 ohm and dT = 24.85 ps, which centres the combined peak
-* with the extracted core; each MIM is 0.5 pF less the cell
-* and wire capacitance at its node, and the end nodes take half a section
+* L = 1.2 nH with the 0.484 pF of a 15.36 um MIM gives Z0 = 49.8 ohm and dT = 24.1 ps, which centres
+* the combined peak with the extracted preamp, core and output. Node 6 and the end nodes count the cell
+* and wire capacitance there towards their section, and the end nodes take half a section.
 Lp1 lp mp1 1.2n
 Rp1 mp1 p1 2.356
 Lp2 p1 mp2 1.2n
@@ -31,19 +31,19 @@ Lp8 p7 mp8 1.2n
 Rp8 mp8 lfp 2.356
 * node 0: 0.12 pF, the buffer drains add 0.1 pF and the core's wiring 0.03 pF
 XCp0 lp vdd sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65 mult=1 m=1
-* node 1: 0.48 pF
+* node 1: 0.484 pF
 XCp1 p1 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
-* node 2: 0.48 pF
+* node 2: 0.484 pF
 XCp2 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
-* node 3: 0.48 pF
+* node 3: 0.484 pF
 XCp3 p3 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
-* node 4: 0.48 pF
+* node 4: 0.484 pF
 XCp4 p4 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
-* node 5: 0.48 pF
+* node 5: 0.484 pF
 XCp5 p5 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
 * node 6: 0.42 pF, the HF tap gates add 0.03 pF and the wiring 0.03 pF
 XCp6 hfp vdd sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 mult=1 m=1
-* node 7: 0.48 pF
+* node 7: 0.484 pF
 XCp7 p7 vdd sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1 m=1
 * node 8: 0.02 pF, the output stage and LF tap gates add 0.2 pF and the wiring 0.03 pF
 XCp8 lfp vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 mult=1 m=1
