@@ -61,7 +61,7 @@ The first large-signal testbench held five instances (three cores among them) in
 ## Run time of the sign-off
 The clean-clone CI run of 562b893 spent about 17,500 s in ngspice on 8 cores, 80% of it in eye runs on the finger-by-finger extraction of the core, and would not fit 2 h on a 2-core machine. We took three levers, each judged where its figures bind: the eye at ff_hot_low, the margin at ff_cold_high, the peak at ss_hot and ff_cold, the boost and LF secondary peak at ss_hot_low, and the worst sample of each mismatch row. A lever was to be kept only where each of those moved by less than 2 mV of eye, 0.05 dB of boost or margin and 2 MHz of peak. Every figure below is from `signoff sim` on the extracted core with the preamp and output still schematic, except the last paragraph's.
 
-- **Merged fingers.** Magic writes every finger as its own transistor, 412 in the core. `layout/merge_fingers.py` gathers them back into the schematic's own instances (52 in the core, with the shorted dummies merged by net) and copies all 220 of Magic's capacitors unchanged, so coupling stays coupling. Each instance keeps its whole width and finger count and so draws its mismatch once, as the schematic does, with the kit's sigma over the instance's whole area. Fingers merged with m would share one draw at a finger's sigma, which is several times too much. Nominal figures moved by -0.138 mV of eye at ff_hot_low (77.098 to 76.960 mV), +0.006 dB of margin at ff_cold_high, +1 and 0 MHz of peak at ss_hot and ff_cold, and +0.002 and +0.006 dB of boost and LF secondary at ss_hot_low. The mismatch draws now fall on other instances, so the samples are other dies: the least of ten samples moved from 9.179 to 9.071 dB of boost at ss_hot_low, from 3.838 to 3.598 dB of margin at ff_cold_high and from 117.3 to 114.5 mV of eye at tt, each the pessimistic way and each by more than the tolerance. Forty samples at ss_hot_low give the same spread on both netlists (boost sigma 0.194 against 0.187 dB, peak 3.11 against 3.13 MHz, LF secondary 0.087 against 0.089 dB), so the change is in the draw and not in the statistics, and we kept the lever. The eye at ff_hot_low fell from 452 to 96 s.
+- **Merged fingers.** Magic writes every finger as its own transistor, 412 in the core. `layout/merge_fingers.py` gathers them back into the schematic's own instances (52 in the core, with the shorted dummies merged by net) and copies all 220 of Magic's capacitors unchanged, so coupling stays coupling. Each instance keeps its whole width and finger count and so draws its mismatch once, as the schematic does, with the kit's sigma over the instance's whole area. Fingers merged with m would share one draw at a finger's sigma, which is several times too much. Nominal figures moved by -0.138 mV of eye at ff_hot_low (77.098 to 76.960 mV), +0.006 dB of margin at ff_cold_high, +1 and 0 MHz of peak at ss_hot and ff_cold, and +0.002 and +0.006 dB of boost and LF secondary at ss_hot_low. The mismatch draws now fall on other instances, so the samples are other dies: the least of ten samples moved from 9.179 to 9.071 dB of boost at ss_hot_low, from 3.838 to 3.598 dB of margin at ff_cold_high and from 117.3 to 114.5 mV of eye at tt, each the pessimistic way and each by more than the tolerance. Forty samples give the same spread on both netlists: at ss_hot_low a boost sigma of 0.194 against 0.187 dB, a peak sigma of 3.11 against 3.13 MHz and an LF secondary sigma of 0.087 against 0.089 dB, and at ff_cold_high a margin sigma of 0.247 against 0.229 dB with both taps, 0.248 against 0.247 dB with LF alone and 0.295 against 0.256 dB with HF alone. The change is in the draw and not in the statistics, so we kept the lever. The eye at ff_hot_low fell from 452 to 96 s.
 - **One pattern to settle, one to measure.** The eye stimulus now holds two PRBS7 periods in place of three. The eye read over the second period alone moved by +0.016 mV at ff_hot_low and by +0.006 mV on the worst eye sample at tt (sample 2, 114.533 to 114.539 mV), since the pattern repeats exactly once settled.
 - **A 4 ps largest step.** The eye is sampled at 64 phases a unit interval, and a 4 ps step still resolves the 30 ps edges. The eye moved by -0.017 mV at ff_hot_low and by -0.095 mV on the worst sample. With the shorter stimulus the eye at ff_hot_low took 45 s, against 452 s for the reference settings.
 
