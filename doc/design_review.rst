@@ -11,6 +11,12 @@ crossings that the specification's ranges allow, three more cases came from a se
 and one reviewer with no part in the plan read revision 3 by arithmetic. The second table holds those
 findings and the three cases.
 
+Revision 4 followed the landing that made the specification whole. Its netlists, benches, records and
+datasheet were read, it was run as CI on a clean clone, and cases it had never run were run. The plan's new
+section on work beyond the specification was then read by one more reviewer with no part in it. The third
+table holds the cases of that round that the drawn preamp and output stage and the run-time work answer;
+the power-down, code-change and datasheet cases of the same round are not built yet.
+
 The last column names the bench, row or recorded run that covers each case. Cases still open in
 ``signoff/pending`` are named as such.
 
@@ -152,3 +158,46 @@ Round 2, revision 3
      - moderate
      - Noise budgeted at ff_hot_low, where it is highest.
      - Row ``noise`` in both configurations.
+
+Round 3, revision 4
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The run-time levers were to be judged at tt and ss_hot_low, where no figure binds, and a netlist that
+       sums Magic's coupling to ground halves its differential weight and hides about 1 MHz of peak a
+       femtofarad at S.
+     - serious
+     - Each lever judged at each figure's binding case and worst mismatch sample: merged fingers moved the
+       nominal binding figures by at most 0.14 mV, 0.008 dB and 1 MHz, one measured period by at most
+       0.016 mV and a 4 ps step by at most 0.095 mV. The merged netlist copies every Magic capacitor as it
+       is, so coupling stays coupling.
+     - The design notes (Run time of the sign-off), with the reference settings' runs beside each lever;
+       ``tests/test_merge_fingers.py``.
+   * - CI did not fit a small machine: about 17,500 s of ngspice time on 8 cores, 2.4 h on 2.
+     - serious
+     - Eye stimulus of one period to settle and one to measure, a 4 ps largest step, and each drawn block
+       simulated from its extraction with the fingers merged into their schematic instances.
+     - ``make runtime`` on each CI run: 2912 s summed in the CI run of e73d31e (706 s on 8 cores),
+       against about 16,900 s for 562b893 scaled from both commits' benches run side by side at tt on the
+       same machine.
+   * - Only the core was drawn, so the preamp's wiring at S and the output's at node 8 were estimates, and
+       the peak sat 41 MHz inside its window at ss_hot.
+     - serious
+     - Preamp and output stage drawn as leaf cells with their own configurations, every whole-circuit bench
+       on their extraction, the line's sections shortened to 1.2 nH to recentre the peak. The S wiring in
+       the drawn preamp is 13.9 fF a side against a 10 fF budget after three recorded attempts.
+     - Every row, on the extracted preamp, core and output; ``signoff/preamp.toml`` and
+       ``signoff/output.toml``; row ``peak_frequency`` (2.247 GHz at ss_hot and 2.751 GHz at ff_cold in
+       the CI run of e73d31e, 47 and 49 MHz inside); the S budget stands in ``signoff/pending``.
+   * - Sizing comments disagreed with their devices (the bias's PMOS mirror length, the line's capacitance,
+       the bias outputs' current, the LF full scale).
+     - minor
+     - Each comment brought in line with its device: L = 1 um, 0.484 pF, 106 uA, 2.33 mA.
+     - Reading of ``circuits/bias.spice``, ``line.spice``, ``tail_dac.spice`` and ``tap.spice``.

@@ -318,12 +318,4 @@ foreach plate [list $ib_plate $supply_plate] {
 }
 
 # OUTPUT
-property FIXED_BBOX {}
-box values -2000um -2000um 2000um 2000um
-select area
-move w [um $origin]
-move s [um $origin]
-select clear
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+write_gds $output

@@ -244,12 +244,4 @@ set x [expr {[lindex $outn_cap 2] - 4.0}]
 rect m3 $x [expr {[lindex $outn_plate 3] - 1.0}] [expr {$x + 2.0}] [expr {[lindex $outp_plate 1] + 1.0}]
 
 # OUTPUT
-property FIXED_BBOX {}
-box values -2000um -2000um 2000um 2000um
-select area
-move w [um $origin]
-move s [um $origin]
-select clear
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+write_gds $output

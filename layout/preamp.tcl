@@ -403,12 +403,4 @@ foreach y1 [lrange $mirror_rings 1 end] y2 [lrange $mirror_rings 0 end-1] {
 pin vss m1 [expr {$mirror_left + 1.0}] $mirror_bottom
 
 # OUTPUT
-property FIXED_BBOX {}
-box values -2000um -2000um 2000um 2000um
-select area
-move w [um $origin]
-move s [um $origin]
-select clear
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+write_gds $output

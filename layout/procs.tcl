@@ -198,6 +198,19 @@ proc ring {x1 y1 x2 y2} {
     }
 }
 
+# move the drawing back from the working offset, write the GDS and leave Magic
+proc write_gds {path} {
+    property FIXED_BBOX {}
+    box values -2000um -2000um 2000um 2000um
+    select area
+    move w [um $::origin]
+    move s [um $::origin]
+    select clear
+    file mkdir [file dirname $path]
+    gds write $path
+    quit -noprompt
+}
+
 # FINGER LISTS
 proc get {group key} {dict get $::size($group) $key}
 

@@ -1,8 +1,9 @@
 """Summed simulation time of a finished signoff run, by configuration and bench.
 
 Every run folder that signoff writes holds run.log.cmd, written as the run starts, and run.log, which the run
-writes until it ends, so a run's time is the difference of their modification times. Fault runs count under
-their fault's name.
+writes until it ends, so a run's time is the difference of their modification times. A command bench (the
+model) writes command.log.cmd and command.log instead, and its time is that of its own ngspice runs and the
+arithmetic between them. Fault runs count under their fault's name.
 
     python3 runs/runtime.py [build/signoff]
 """
@@ -10,21 +11,21 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-COMMAND = "run.log.cmd"
-LOG = "run.log"
+# (started, finished) of a deck's run and of a command bench's run
+LOGS = (("run.log.cmd", "run.log"), ("command.log.cmd", "command.log"))
 
 
 class RecordError(Exception):
     pass
 
 
-def run_time(folder):
-    command, log = folder / COMMAND, folder / LOG
+def run_time(folder, started, finished):
+    command, log = folder / started, folder / finished
     if not log.is_file():
-        raise RecordError(f"{folder}: {COMMAND} has no {LOG} beside it, so the run never finished")
+        raise RecordError(f"{folder}: {started} has no {finished} beside it, so the run never finished")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise RecordError(f"{folder}: {LOG} is older than {COMMAND}")
+        raise RecordError(f"{folder}: {finished} is older than {started}")
     return seconds
 
 
@@ -45,11 +46,12 @@ def collect(root):
         raise RecordError(f"{root} holds no finished signoff run")
     table = defaultdict(lambda: [0, 0.0])
     for configuration in configurations:
-        for command in sorted(configuration.rglob(COMMAND)):
-            folder = command.parent
-            key = (configuration.name, bench_of(folder.relative_to(configuration)))
-            table[key][0] += 1
-            table[key][1] += run_time(folder)
+        for started, finished in LOGS:
+            for command in sorted(configuration.rglob(started)):
+                folder = command.parent
+                key = (configuration.name, bench_of(folder.relative_to(configuration)))
+                table[key][0] += 1
+                table[key][1] += run_time(folder, started, finished)
     if not table:
         raise RecordError(f"{root} holds no run folder")
     return dict(table)

@@ -52,7 +52,7 @@ so their wires carry no estimate. The tap codes are static.
 | core | l0p, l0n | m4 | 98.7, 15.0 and 98.7, 20.8 |
 | core | l6p, l6n, l8p, l8n | m3 | 93.9, 96.7, 92.5 and 95.3, all at 29.2 |
 | output | ip, in | m3 | -1.2, 30.4 and -4.0, 30.4 (output's own coordinates) |
-| output | outp, outn | m4 | 107.2, 40.2 and 107.2, 13.3 (output's own coordinates) |
+| output | outp, outn | m4 | 105.8, 38.1 and 105.8, 12.6 (output's own coordinates) |
 
 The output stage is placed by the line's far end, whose place follows the inductors, so its pins are
 given in its own coordinates.

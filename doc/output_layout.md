@@ -2,7 +2,7 @@
 
 ![Output stage layout](output_layout.png)
 
-The output stage holds the pair, the back-termination, the two pole capacitors, the tail mirror and its ib capacitor in one flat cell, `output`. It is drawn by `layout/output.tcl`, a Magic script in the manner of the core's, which places the kit's own generators at computed coordinates and wires them with explicit rectangles. `make layout` writes `build/layout/output.gds`, and `make plot` redraws the picture above. The cell is 112.4 by 53.7 um (x from -4.9 to 107.5, y from -0.21 to 53.52 in its own coordinates).
+The output stage holds the pair, the back-termination, the two pole capacitors, the tail mirror and its ib capacitor in one flat cell, `output`. It is drawn by `layout/output.tcl`, a Magic script in the manner of the core's, which places the kit's own generators at computed coordinates and wires them with explicit rectangles. `make layout` writes `build/layout/output.gds`, and `make plot` redraws the picture above. The cell is 111.0 by 50.9 um (x from -4.9 to 106.1, y from -0.21 to 50.72 in its own coordinates).
 
 ## Floorplan
 
@@ -12,7 +12,7 @@ The rows are stacked from the bottom up, each inside its own substrate ring, and
 - The pair, at the left edge next to the ip and in pins.
 - The back-termination, one row of eight units.
 
-The capacitors stand to the right of the rings. The ib capacitor sits beside the mirror, and the two pole capacitors are stacked at the right edge, outn's beside the mirror and outp's beside the pair and the back-termination. Each output pin leaves its capacitor's top plate on the right edge, so outp and outn are 27 um apart there.
+The capacitors stand to the right of the rings. The ib capacitor sits beside the mirror, and the two pole capacitors are stacked at the right edge, outn's beside the mirror and outp's beside the pair and the back-termination. Each output pin leaves its capacitor's top plate on the right edge, so outp and outn are 25.5 um apart there. Each pole capacitor is a 21.9 um MIM (0.98 pF), which with the cell's own wiring on its output gives the 1.1 pF that sets the output pole near 5 GHz.
 
 The kit draws a MIM capacitor with the bottom plate's contact as an m4 strip along one side. The pole capacitors are turned so that this strip lies on the top edge (outp) or the bottom edge (outn), which leaves the left side free for the wire in and the right side for the pin.
 
@@ -39,8 +39,8 @@ ip and in arrive on m3 spines in the left channel, two slots (2.8 um) apart, and
 |---|---|---|---|
 | ip | m3 | -1.2, 30.37 | left channel, slot 0, pair row |
 | in | m3 | -4.0, 30.37 | left channel, slot 2, pair row |
-| outp | m4 | 107.2, 40.21 | right edge, outp capacitor |
-| outn | m4 | 107.2, 13.31 | right edge, outn capacitor |
+| outp | m4 | 105.8, 38.11 | right edge, outp capacitor |
+| outn | m4 | 105.8, 12.61 | right edge, outn capacitor |
 | ib | m3 | 53.64, 0.3 | bottom edge, right channel |
 | vdd | m3 | -4.6, 48.11 | left edge, back-termination row |
 | vss | m1 | 1.0, 0.0 | bottom guard ring |
@@ -77,14 +77,14 @@ A missing unit fails the row at ff_cold and a misplaced finger at ss_hot_low. LV
 
 ## Extracted wiring at the ports
 
-The wiring inside the cell adds 497 fF in all (`signoff extract signoff/output.toml output`, build/extracted/output.spice).
+The wiring inside the cell adds 486 fF in all (`signoff extract signoff/output.toml output`, build/extracted/output.spice).
 
 | Net | Wiring (fF) | To vss (fF) | Largest coupling (fF) |
 |---|---|---|---|
 | ip | 15.9 | 4.0 | in 4.4, outn 3.5, tail 2.2, outp 1.8 |
 | in | 18.2 | 7.3 | ip 4.4, tail 2.2, outp 2.1, outn 1.7 |
-| outp | 112.2 | 64.0 | tail 26.2, outn 15.8, in 2.1, vdd 2.1, ip 1.8 |
-| outn | 116.5 | 72.1 | tail 22.0, outp 15.8, ip 3.5, in 1.7, vdd 1.0 |
-| ib | 150.5 | 108.5 | tail 40.9 |
+| outp | 106.5 | 58.4 | tail 26.2, outn 15.7, in 2.1, vdd 2.1, ip 1.8 |
+| outn | 111.1 | 66.4 | tail 22.0, outp 15.7, ip 3.5, in 1.7, vdd 1.0 |
+| ib | 150.7 | 108.4 | tail 40.9 |
 
-Most of the vss figure at outp, outn and ib is not wiring. Magic counts m4 over m3 inside a MIM capacitor as a parasitic, although the capacitor's top plate lies between them. A bare 23.3 um capacitor extracts with 48.2 fF between its plates besides the device, and a 22.2 um one with 43.9 fF. Without it, the outputs carry about 16 fF (outp) and 24 fF (outn) to vss, and outn's longer path through the gap accounts for the difference. Of the 15.8 fF between outp and outn, the capacitors and the wires outside the rings add only about 1.3 fF. The rest lies where the two nets are interleaved, in the pair and the resistor row, and where they cross on the way to their bars. Doubling the gap between the bars took off only 1.3 fF.
+Most of the vss figure at outp, outn and ib is not wiring. Magic counts m4 over m3 inside a MIM capacitor as a parasitic, although the capacitor's top plate lies between them. A bare 23.3 um capacitor extracts with 48.2 fF between its plates besides the device, and a 22.2 um one with 43.9 fF, so each 21.9 um pole capacitor carries about 43 fF of it. Without it, the outputs carry about 16 fF (outp) and 24 fF (outn) to vss, and outn's longer path through the gap accounts for the difference. Of the 15.7 fF between outp and outn, the capacitors and the wires outside the rings add only about 1.3 fF. The rest lies where the two nets are interleaved, in the pair and the resistor row, and where they cross on the way to their bars. Doubling the gap between the bars took off only 1.3 fF.
