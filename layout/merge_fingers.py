@@ -1,14 +1,3 @@
-"""Magic's extraction with each schematic transistor's fingers merged back into one instance.
-
-Magic writes every finger as a device of its own, which costs simulation time and gives every finger its own
-mismatch draw. Fingers in parallel with the same model and length are gathered into the schematic's own
-instances (the same count, each with its schematic width and nf), so that each instance draws its mismatch
-once, as the schematic does: the kit scales that draw by 1/sqrt(l w mult), with w the instance's whole width.
-Shorted dummy fingers are merged by net. Capacitors, resistors and MIMs are copied as Magic wrote them, so
-every coupling capacitor stays a coupling capacitor.
-
-    python3 layout/merge_fingers.py EXTRACTED SCHEMATIC [SCHEMATIC ...] -o MERGED
-"""
 import argparse
 import re
 import sys
@@ -17,6 +6,12 @@ from pathlib import Path
 
 WIDTH_TOLERANCE = 1e-3    # relative, a group's extracted width against the schematic's
 AREA_KEYS = ("ad", "pd", "as", "ps")
+
+# Magic writes every finger as a transistor of its own. The fingers of each schematic instance are gathered
+# back into that one instance, with its whole width and finger count, so it draws its mismatch once as the
+# schematic does (the kit scales the draw by 1/sqrt(l w mult) over the whole width). Merging with m would
+# share one draw at a single finger's sigma. Capacitors, resistors and MIMs are copied as Magic wrote them,
+# so coupling stays coupling.
 
 
 class MergeError(Exception):
@@ -211,7 +206,8 @@ def device(name, drain, gate, source, bulk, model, length, fingers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Magic's extraction with each schematic transistor's fingers merged back into one instance")
     parser.add_argument("extracted")
     parser.add_argument("schematic", nargs="+")
     parser.add_argument("-o", "--output", required=True)

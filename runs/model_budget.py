@@ -161,7 +161,7 @@ def main():
 
     circuit = identity.read_text().strip()
     text = "\n\n".join([
-        f"Circuit: {circuit}. Each corner is one run of `signoff sim` of the model bench (extracted core); "
+        f"Circuit: {circuit}. Each corner is one run of `signoff sim` of the model bench (extracted preamp, core and output); "
         f"the transistor figures are the whole-circuit AC and .noise run inside that bench.",
         agreement,
         "Terms at full code, from the block benches:", term_table,

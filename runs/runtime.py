@@ -1,17 +1,9 @@
-"""Summed simulation time of a finished signoff run, by configuration and bench.
-
-Every run folder that signoff writes holds run.log.cmd, written as the run starts, and run.log, which the run
-writes until it ends, so a run's time is the difference of their modification times. A command bench (the
-model) writes command.log.cmd and command.log instead, and its time is that of its own ngspice runs and the
-arithmetic between them. Fault runs count under their fault's name.
-
-    python3 runs/runtime.py [build/signoff]
-"""
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-# (started, finished) of a deck's run and of a command bench's run
+# (started, finished) of a deck's run and of a command bench's run. signoff writes the first as the run
+# starts, and the run writes the second until it ends, so their modification times bound the run.
 LOGS = (("run.log.cmd", "run.log"), ("command.log.cmd", "command.log"))
 
 

@@ -2,35 +2,34 @@
 
 This is the record of the runs beside the whole sign-off: the crossing rows, the project's own rows, the
 crossings that are no row, the gain margin over 50 mismatch samples, the overdriven input, the noise budget
-at ff_hot_low and the common-mode divider fault. Every figure names its bench, corner and run. Every run here
-simulates the extracted core, with the other blocks as schematics and estimated wires at the core's ports.
+at ff_hot_low and the common-mode fault. Every figure names its bench, corner and run. Every run here
+simulates the extracted preamp, core and output stage, with the line and the bias as schematics and
+estimated wires between the blocks.
 
-The sections written by a make target name the commit of circuits/ and layout/ they ran on (3589d9e). The only
-later change to either is in layout/: the LF tap's tail jog on metal 4 moved up by 0.2 um to clear a spacing
-rule. Those runs were not repeated for it.
+The sections written by a make target name the commit of circuits/ and layout/ they ran on (ec85789). The
+uncommitted change that they name was a comment in layout/merge_fingers.py.
 
 ## Rows at the crossings
 
-The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of 542a7ec. A CI
-run of 549b5e2, whose circuits/ and layout/ equal 3589d9e, gave the same figures in every row. The limits are the specification's, except headroom, which is the
-project's.
+The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of e73d31e. The
+limits are the specification's, except headroom, which is the project's.
 
 | Row | Figure | Limit | ff_cold_high | ff_hot_low |
 |---|---|---|---|---|
 | function | eye.bit_errors | at most 0 | 0 | 0 |
-| peak_boost | ac.boost_db | at least 8 dB | 11.06 | 10.9 |
-| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.29 | 2.714 |
-| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 10.37 | 7.732 |
-| gain_margin_both | loop.margin_both_db | at least 3 dB | 4.034 | 4.486 |
-| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 8.191 | 9.054 |
-| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 9.891 | 8.591 |
-| settling_both | step.settle_both_ns | at most 5 ns | 1.398 | 1.466 |
-| settling_lf | step.settle_lf_ns | at most 5 ns | 1.881 | 0.8551 |
-| settling_hf | step.settle_hf_ns | at most 5 ns | 2.016 | 0.7177 |
-| eye_opening | eye.eye_mv | at least 60 mV | 111.7 | 77.1 |
-| noise | noise.in_rms_uv | at most 600 uV | 309 | 545.2 |
-| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 11.06 (missed) | 10.9 (missed) |
-| headroom | headroom.headroom_mv | at least 50 mV | 527.2 | 259.3 |
+| peak_boost | ac.boost_db | at least 8 dB | 10.86 | 10.63 |
+| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.298 | 2.725 |
+| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 10.69 | 7.751 |
+| gain_margin_both | loop.margin_both_db | at least 3 dB | 4.117 | 4.583 |
+| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 8.228 | 9.081 |
+| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 10.08 | 8.789 |
+| settling_both | step.settle_both_ns | at most 5 ns | 1.456 | 1.442 |
+| settling_lf | step.settle_lf_ns | at most 5 ns | 1.916 | 0.8497 |
+| settling_hf | step.settle_hf_ns | at most 5 ns | 2.008 | 0.7111 |
+| eye_opening | eye.eye_mv | at least 60 mV | 111.5 | 78.55 |
+| noise | noise.in_rms_uv | at most 600 uV | 309.8 | 547.1 |
+| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 10.86 (missed) | 10.63 (missed) |
+| headroom | headroom.headroom_mv | at least 50 mV | 529.4 | 261.2 |
 
 The rows that the specification holds at the typical corner alone (function_typical, power, eye_mismatch and
 gain_margin_mismatch) are not in signoff/crossings.toml, since neither crossing is typical.
@@ -43,13 +42,13 @@ least of all. The least device is PRE1's tail everywhere.
 
 | Corner | headroom_mv | pre | buf | out | daclf | dachf | bias |
 |---|---|---|---|---|---|---|---|
-| tt | 344.8 | 344.8 | 519.7 | 559.2 | 493.7 | 570.5 | 838.7 |
-| ss_cold | 284.7 | 284.7 | 489.8 | 514.1 | 465.5 | 524.7 | 777.8 |
-| ss_hot | 239.4 | 239.4 | 351.9 | 411.7 | 345.3 | 431.9 | 735.1 |
-| ff_cold | 479.9 | 479.9 | 675.8 | 733.1 | 636.5 | 706 | 934 |
-| ss_hot_low | 159.2 | 159.2 | 205.2 | 284 | 197.7 | 308.3 | 633.8 |
-| ff_cold_high | 527.2 | 527.2 | 768.1 | 807.4 | 723.9 | 779.6 | 996.5 |
-| ff_hot_low | 259.3 | 259.3 | 349.4 | 392.1 | 314.5 | 415.3 | 688.5 |
+| tt | 346.8 | 346.8 | 519.7 | 559.1 | 493.6 | 570.5 | 838.7 |
+| ss_cold | 286.7 | 286.7 | 493.7 | 513.9 | 468.1 | 527.3 | 777.8 |
+| ss_hot | 241.2 | 241.2 | 355.8 | 411.5 | 348 | 434.6 | 735.1 |
+| ff_cold | 482.1 | 482.1 | 672 | 733 | 633 | 702.5 | 934 |
+| ss_hot_low | 161.1 | 161.1 | 209 | 283.7 | 200.3 | 311 | 633.8 |
+| ff_cold_high | 529.4 | 529.4 | 764.3 | 807.3 | 720.4 | 776.2 | 996.5 |
+| ff_hot_low | 261.2 | 261.2 | 345.7 | 391.9 | 310.9 | 411.8 | 688.5 |
 
 ## Mismatch rows
 
@@ -57,10 +56,10 @@ Ten fixed-seed samples each, from the same CI run.
 
 | Row | Figure | Limit | Least | Greatest | Sigma |
 |---|---|---|---|---|---|
-| boost_mismatch_ss_hot_low (project) | ac.boost_db at ss_hot_low | at least 8 dB | 9.179 | 9.805 | 0.191 |
-| gain_margin_mismatch_ff_cold_high (project) | loop.margin_both_db at ff_cold_high | at least 3 dB | 3.838 | 4.626 | 0.248 |
-| gain_margin_mismatch | loop.margin_both_db at tt | at least 3 dB | 4.009 | 4.623 | 0.188 |
-| eye_mismatch | eye.eye_mv at tt | at least 60 mV | 117.3 | 127.0 | 3.19 |
+| boost_mismatch_ss_hot_low (project) | ac.boost_db at ss_hot_low | at least 8 dB | 9.054 | 9.427 | 0.13 |
+| gain_margin_mismatch_ff_cold_high (project) | loop.margin_both_db at ff_cold_high | at least 3 dB | 3.905 | 4.493 | 0.179 |
+| gain_margin_mismatch | loop.margin_both_db at tt | at least 3 dB | 4.143 | 4.559 | 0.134 |
+| eye_mismatch | eye.eye_mv at tt | at least 60 mV | 116.8 | 126.9 | 2.99 |
 
 ## Crossings that are no row
 
@@ -74,7 +73,7 @@ signoff sim's own figures to the last digit (checked on the first circuit). "(mi
 every corner; none is.
 
 <!-- begin: generated by runs/crossings.py, do not edit -->
-Circuit: circuits/ and layout/ as committed in 3589d9e, extracted core netlists. Every column is one run of each bench at that case, with no mismatch.
+Circuit: circuits/ and layout/ as committed in ec85789, with uncommitted changes, extracted core, output, preamp netlists. Every column is one run of each bench at that case, with no mismatch.
 
 | Case | Transistors, supply, temperature, passives | Run |
 |---|---|---|
@@ -93,29 +92,29 @@ Circuit: circuits/ and layout/ as committed in 3589d9e, extracted core netlists.
 
 | Figure | ss_cold_low | ff_hot_high | sf_cold_1v71 | sf_cold_1v89 | sf_hot_1v71 | sf_hot_1v89 | fs_cold_1v71 | fs_cold_1v89 | fs_hot_1v71 | fs_hot_1v89 | split_ss | split_ff |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ac.boost_db | 10.51 | 10.57 | 10.56 | 11.43 | 10.33 | 10.96 | 10.55 | 11.44 | 10.38 | 11.05 | 9.144 | 11.52 |
-| ac.peak_ghz | 2.705 | 2.272 | 2.469 | 2.481 | 2.454 | 2.464 | 2.455 | 2.468 | 2.44 | 2.451 | 2.377 | 2.56 |
-| ac.lf_secondary_db | 7.722 | 10.53 | 9.131 | 9.449 | 9.251 | 9.478 | 9.3 | 9.616 | 9.434 | 9.662 | 8.782 | 9.303 |
-| loop.margin_both_db | 4.604 | 4.241 | 4.441 | 4.012 | 4.517 | 4.202 | 4.41 | 3.974 | 4.452 | 4.124 | 5.26 | 3.941 |
-| loop.margin_lf_db | 9.422 | 8.387 | 8.836 | 8.403 | 8.872 | 8.55 | 8.83 | 8.393 | 8.862 | 8.532 | 9.955 | 8.066 |
-| loop.margin_hf_db | 8.968 | 10.07 | 9.723 | 9.235 | 9.631 | 9.261 | 9.729 | 9.235 | 9.629 | 9.251 | 9.79 | 9.559 |
-| loop.tap_ratio | 1.054 | 0.8239 | 0.9028 | 0.9087 | 0.9163 | 0.9213 | 0.9017 | 0.9076 | 0.9155 | 0.9205 | 1.019 | 0.8421 |
-| step.settle_both_ns | 1.088 | 0.9199 | 0.8266 | 0.8227 | 1.18 | 1.194 | 0.784 | 0.7769 | 1.184 | 1.198 | 1.297 | 1.338 |
-| step.settle_lf_ns | 0.7961 | 0.8797 | 1.233 | 1.237 | 0.8202 | 0.8169 | 1.241 | 1.244 | 0.8316 | 0.8282 | 0.9529 | 1.814 |
-| step.settle_hf_ns | 0.7073 | 0.9616 | 1.321 | 1.326 | 0.7468 | 0.7462 | 1.33 | 1.335 | 0.7503 | 0.7488 | 0.8007 | 1.948 |
-| noise.in_rms_uv | 415.1 | 479.1 | 373.1 | 355.6 | 472.3 | 452.3 | 370.7 | 353.6 | 471.8 | 451.6 | 536.7 | 300 |
-| s11.s11_db | -18.03 | -18.74 | -20.44 | -20.38 | -20.53 | -20.49 | -20.43 | -20.37 | -20.55 | -20.51 | -18.84 | -19.09 |
+| ac.boost_db | 10.23 | 10.38 | 10.31 | 11.17 | 10.1 | 10.71 | 10.33 | 11.21 | 10.15 | 10.81 | 9.006 | 11.18 |
+| ac.peak_ghz | 2.715 | 2.278 | 2.475 | 2.489 | 2.46 | 2.471 | 2.462 | 2.476 | 2.445 | 2.457 | 2.386 | 2.563 |
+| ac.lf_secondary_db | 7.759 | 10.65 | 9.152 | 9.464 | 9.282 | 9.505 | 9.352 | 9.662 | 9.492 | 9.714 | 8.794 | 9.367 |
+| loop.margin_both_db | 4.699 | 4.325 | 4.54 | 4.109 | 4.612 | 4.295 | 4.488 | 4.052 | 4.536 | 4.208 | 5.333 | 4.048 |
+| loop.margin_lf_db | 9.441 | 8.428 | 8.876 | 8.442 | 8.911 | 8.588 | 8.845 | 8.408 | 8.883 | 8.553 | 9.964 | 8.115 |
+| loop.margin_hf_db | 9.158 | 10.26 | 9.936 | 9.446 | 9.845 | 9.474 | 9.918 | 9.425 | 9.826 | 9.448 | 9.963 | 9.792 |
+| loop.tap_ratio | 1.033 | 0.8095 | 0.885 | 0.8908 | 0.898 | 0.903 | 0.8838 | 0.8895 | 0.8971 | 0.9021 | 1 | 0.8244 |
+| step.settle_both_ns | 1.078 | 0.9202 | 0.8229 | 0.8194 | 1.163 | 1.209 | 0.8187 | 0.8131 | 1.205 | 1.214 | 1.291 | 1.396 |
+| step.settle_lf_ns | 0.7911 | 0.9385 | 1.223 | 1.227 | 0.8231 | 0.8208 | 1.229 | 1.232 | 0.8346 | 0.8312 | 0.9442 | 1.85 |
+| step.settle_hf_ns | 0.7004 | 0.9526 | 1.312 | 1.316 | 0.7383 | 0.7374 | 1.32 | 1.377 | 0.7448 | 0.7431 | 0.7917 | 1.934 |
+| noise.in_rms_uv | 416.5 | 480.6 | 374.4 | 356.7 | 474.2 | 454 | 371.9 | 354.7 | 473.9 | 453.6 | 537.2 | 301.8 |
+| s11.s11_db | -17.02 | -17.31 | -18.61 | -18.55 | -18.64 | -18.6 | -18.61 | -18.55 | -18.66 | -18.62 | -17.62 | -17.52 |
 | startup.start_us | 1.394 | 1.157 | 1.343 | 1.145 | 1.174 | 1.085 | 1.344 | 1.149 | 1.184 | 1.088 | 1.188 | 1.124 |
-| headroom.headroom_mv | 231.3 | 337.1 | 341.6 | 462.1 | 282.3 | 401.2 | 280.3 | 400 | 219.5 | 337.4 | 159.2 | 527.2 |
-| headroom.headroom_pre_mv | 231.3 | 337.1 | 341.6 | 462.1 | 282.3 | 401.2 | 280.3 | 400 | 219.5 | 337.4 | 159.2 | 527.2 |
-| headroom.headroom_buf_mv | 394.5 | 487.7 | 564 | 713.7 | 409.8 | 554.8 | 460.2 | 608.7 | 308.8 | 451.8 | 205.2 | 768.1 |
-| headroom.headroom_out_mv | 432.1 | 513.9 | 569.5 | 727.2 | 446 | 600.3 | 502.3 | 659.1 | 376.9 | 530 | 284 | 807.4 |
-| headroom.headroom_daclf_mv | 372.2 | 448 | 515.5 | 670.1 | 380.7 | 531.1 | 436.2 | 589.6 | 300.9 | 449.6 | 197.7 | 723.9 |
-| headroom.headroom_dachf_mv | 446.4 | 527.3 | 578.2 | 734.5 | 472.3 | 625.5 | 499.1 | 654.4 | 392.8 | 544.6 | 308.3 | 779.6 |
+| headroom.headroom_mv | 233.2 | 338.9 | 343.5 | 464.3 | 284.1 | 403.3 | 282.3 | 402.2 | 221.4 | 339.5 | 161.1 | 529.4 |
+| headroom.headroom_pre_mv | 233.2 | 338.9 | 343.5 | 464.3 | 284.1 | 403.3 | 282.3 | 402.2 | 221.4 | 339.5 | 161.1 | 529.4 |
+| headroom.headroom_buf_mv | 398.4 | 483.9 | 558.3 | 708 | 404.1 | 549 | 465.9 | 614.5 | 314.6 | 457.7 | 209 | 764.3 |
+| headroom.headroom_out_mv | 431.8 | 513.8 | 569.4 | 727.1 | 445.9 | 600.2 | 502.1 | 658.9 | 376.6 | 529.7 | 283.7 | 807.3 |
+| headroom.headroom_daclf_mv | 374.8 | 444.4 | 509.3 | 663.8 | 374.4 | 524.6 | 440.9 | 594.4 | 305.8 | 454.6 | 200.3 | 720.4 |
+| headroom.headroom_dachf_mv | 449.1 | 523.8 | 572 | 728.3 | 466 | 619.1 | 503.8 | 659.2 | 397.8 | 549.7 | 311 | 776.2 |
 | headroom.headroom_bias_mv | 712.1 | 782.3 | 803.9 | 979.7 | 750.8 | 925.8 | 741.8 | 917.7 | 688.5 | 863.4 | 633.8 | 996.5 |
-| eye.eye_mv | 100.4 | 111.3 | 109.3 | 117.7 | 123.1 | 131 | 108.8 | 116.9 | 123.9 | 131.9 | 110.3 | 116.9 |
+| eye.eye_mv | 101.1 | 111 | 109.2 | 117.5 | 123.3 | 131.3 | 109.1 | 117.3 | 123.5 | 131.4 | 110.3 | 116.8 |
 | eye.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye.power_mw | 62.01 | 50.13 | 47.55 | 55.23 | 62.1 | 71.71 | 47.9 | 55.69 | 62.31 | 72.11 | 82.21 | 45.26 |
+| eye.power_mw | 62.02 | 50.12 | 47.53 | 55.21 | 62.08 | 71.69 | 47.92 | 55.71 | 62.33 | 72.13 | 82.24 | 45.24 |
 <!-- end: generated by runs/crossings.py -->
 
 ## Gain margin with mismatch at tt
@@ -123,16 +122,16 @@ Circuit: circuits/ and layout/ as committed in 3589d9e, extracted core netlists.
 `make mismatch` runs the loop bench at tt with 50 fixed-seed mismatch samples.
 
 <!-- begin: generated by runs/mismatch.py, do not edit -->
-Run: signoff sim signoff/mamdle.toml loop --corner tt --samples 50 (signoff's fixed seeds), on circuits/ and layout/ as committed in 3589d9e, extracted core netlists. The first column is the same bench without mismatch.
+Run: signoff sim signoff/mamdle.toml loop --corner tt --samples 50 (signoff's fixed seeds), on circuits/ and layout/ as committed in ec85789, with uncommitted changes, extracted core, output, preamp netlists. The first column is the same bench without mismatch.
 
 | Figure | No mismatch | Least | Mean | Sigma | Greatest | Samples under 3 dB |
 |---|---|---|---|---|---|---|
-| loop.margin_both_db | 4.203 | 3.843 | 4.242 | 0.1778 | 4.623 | 0 |
-| loop.margin_lf_db | 8.615 | 8.284 | 8.645 | 0.1775 | 9.08 | 0 |
-| loop.margin_hf_db | 9.405 | 8.971 | 9.46 | 0.214 | 9.845 | 0 |
-| loop.tap_ratio | 0.9131 | 0.8883 | 0.9105 | 0.009244 | 0.927 |  |
+| loop.margin_both_db | 4.294 | 3.856 | 4.294 | 0.1731 | 4.572 | 0 |
+| loop.margin_lf_db | 8.646 | 8.182 | 8.646 | 0.1757 | 8.944 | 0 |
+| loop.margin_hf_db | 9.61 | 9.116 | 9.614 | 0.2026 | 9.948 | 0 |
+| loop.tap_ratio | 0.895 | 0.876 | 0.8946 | 0.007308 | 0.9094 |  |
 
-The least margin_both_db, 3.843 dB, is sample 40. Sigma is the sample standard deviation over the 50 samples.
+The least margin_both_db, 3.856 dB, is sample 40. Sigma is the sample standard deviation over the 50 samples.
 <!-- end: generated by runs/mismatch.py -->
 
 ## Overdriven input
@@ -142,23 +141,24 @@ into a matched load (3.2 Vpp EMF behind 100 ohm), then back at the normal 400 mV
 bench beside it at each corner.
 
 <!-- begin: generated by runs/overdrive.py, do not edit -->
-Run: signoff sim runs/overdrive.toml overdrive eye --corner tt,ss_hot_low,ff_hot_low, on circuits/ and layout/ as committed in 3589d9e, extracted core netlists. The overdrive bench sends the eye bench's PRBS7 at 5 Gb/s through its channel and coupling at 1.6 Vpp differential into a matched load for 381 bits, then at the normal 400 mVpp for 381 bits. A bit is back in the normal eye when its sample at the normal eye's phase is no more than 5% of that eye short of the least one or the greatest zero of the last pattern.
+Run: signoff sim runs/overdrive.toml overdrive eye --corner tt,ss_hot_low,ff_hot_low, on circuits/ and layout/ as committed in ec85789, with uncommitted changes, extracted core, output, preamp netlists. The overdrive bench sends the eye bench's PRBS7 at 5 Gb/s through its channel and coupling at 1.6 Vpp differential into a matched load for 381 bits, then at the normal 400 mVpp for 381 bits. A bit is back in the normal eye when its sample at the normal eye's phase is no more than 5% of that eye short of the least one or the greatest zero of the last pattern.
 
 | Figure | tt | ss_hot_low | ff_hot_low |
 |---|---|---|---|
-| overdrive.overdriven_eye_mv: inner eye of the overdriven stretch after its first pattern (mV) | 134.3 | 166.9 | 151.1 |
+| overdrive.overdriven_eye_mv: inner eye of the overdriven stretch after its first pattern (mV) | 134.1 | 166.8 | 151.6 |
 | overdrive.overdriven_bit_errors: bit errors of that stretch | 0 | 0 | 0 |
-| overdrive.normal_eye_mv: inner eye of the last pattern at the normal swing (mV) | 122.5 | 98.15 | 77.11 |
+| overdrive.normal_eye_mv: inner eye of the last pattern at the normal swing (mV) | 122.5 | 99.2 | 78.57 |
 | overdrive.recovery_ns: from the first normal bit to the first bit after which every bit is back in the normal eye (ns) | 0.2 | 0.2 | 0.2 |
 | overdrive.recovery_bit_errors: bit errors from the first normal bit to the end | 0 | 0 | 0 |
-| eye.eye_mv: inner eye of the eye bench at the normal swing throughout (mV) | 122.5 | 98.14 | 77.1 |
+| eye.eye_mv: inner eye of the eye bench at the normal swing throughout (mV) | 122.3 | 99.16 | 78.55 |
 | eye.bit_errors: bit errors of the eye bench | 0 | 0 | 0 |
 <!-- end: generated by runs/overdrive.py -->
 
-With a 2% band the recovery is still one bit at all three corners (measure.eye.recovery on the raw files of
-the same run). With no band at all it is 244 bits at tt and 192 at ss_hot_low and ff_hot_low: a shift of
-under 2% of the normal eye lasts well into the normal stretch. Its cause was not traced in this run; the
-1 us time constant of the input coupling is a candidate.
+On the earlier run of 3589d9e, with the core alone drawn, a 2% band still gave a recovery of one bit at all
+three corners (measure.eye.recovery on that run's raw files), and no band at all gave 244 bits at tt and 192
+at ss_hot_low and ff_hot_low: a shift of under 2% of the normal eye lasted well into the normal stretch. Its
+cause was not traced; the 1 us time constant of the input coupling is a candidate. Those two readings were
+not repeated on the run above.
 
 ## Noise budget at ff_hot_low
 
@@ -167,49 +167,47 @@ every later stage counts for more at the input. `make noise-budget` splits the n
 terms.
 
 <!-- begin: generated by runs/noise_budget.py, do not edit -->
-Run: signoff sim signoff/crossings.toml noise --corner ff_hot_low, then the same deck with one summary point, on circuits/ and layout/ as committed in 3589d9e, extracted core netlists. Each term is the integral of that group's noise from 10 MHz to 5 GHz, referred to the source EMF. The terms add in power to 545 uV, against 545 uV for the whole.
+Run: signoff sim signoff/crossings.toml noise --corner ff_hot_low, then the same deck with one summary point, on circuits/ and layout/ as committed in ec85789, with uncommitted changes, extracted core, output, preamp netlists. Each term is the integral of that group's noise from 10 MHz to 5 GHz, referred to the source EMF. The terms add in power to 547 uV, against 547 uV for the whole.
 
 | Term | uV rms | Share of the power |
 |---|---|---|
-| output pair | 266 | 23.9% |
+| output pair | 267 | 23.7% |
 | PRE1 pair | 198 | 13.2% |
-| PRE2 pair | 159 | 8.5% |
-| output back-termination | 147 | 7.2% |
-| LF tap pair | 140 | 6.6% |
-| line terminations | 139 | 6.5% |
+| preamp tails and common mode | 187 | 11.6% |
+| PRE2 pair | 160 | 8.5% |
+| output tail | 147 | 7.2% |
+| LF tap pair | 141 | 6.6% |
+| line terminations | 140 | 6.5% |
 | load resistor | 138 | 6.4% |
-| HF tap pair | 132 | 5.9% |
-| buffer pair | 130 | 5.7% |
-| R_S loads | 124 | 5.2% |
-| input terminations | 106 | 3.7% |
+| HF tap pair | 133 | 5.9% |
+| buffer pair | 132 | 5.8% |
 | source resistors | 99 | 3.3% |
-| PRE1 loads | 89 | 2.7% |
 | line inductor loss | 59 | 1.2% |
-| preamp tails and common mode | 1 | 0.0% |
 | buffer tail | 1 | 0.0% |
 | tail_dacs | 1 | 0.0% |
 | tap-code ties and source reference | 0 | 0.0% |
 | bias | 0 | 0.0% |
 | dummies | 0 | 0.0% |
-| output tail | 0 | 0.0% |
 <!-- end: generated by runs/noise_budget.py -->
 
 ## Common-mode divider 20% low
 
 The inputs are AC-coupled outside the IP, so the preamp's common-mode divider alone sets the input pins' bias
-and PRE1's input common mode. tests/faults/vcm_low.patch shortens the divider's bottom resistor from 137.5 um
-to 66.7 um, which sets the ratio 20% low (about 0.61 of vdd against 0.76). On a copy of the project with the
-patch applied by `patch -p1` and the layout rebuilt, `signoff sim signoff/mamdle.toml headroom --corner C`
-gave, with the extracted core:
+and PRE1's input common mode. tests/faults/vcm_low.patch takes the common-mode tap one unit down the
+divider's bottom leg, in the preamp's schematic and layout alike, so that the divider reads 70.5 um over
+110 um of poly, about 0.61 of vdd against 0.76. On a copy of the project with the patch applied by
+`patch -p1` and `make -B layout extracted` run, the preamp still passed DRC and LVS, and
+`signoff sim signoff/mamdle.toml headroom --corner C` gave, with the extracted preamp, core and output:
 
 | Corner | headroom_mv clean | headroom_mv with the fault | Caught |
 |---|---|---|---|
-| tt | 344.8 | 114.9 | no |
-| ss_cold | 284.7 | 69.12 | no |
-| ss_hot | 239.4 | 26.59 | yes |
-| ff_cold | 479.9 | 234.1 | no |
-| ss_hot_low | 159.2 | -37.64 | yes |
+| tt | 346.8 | 117.9 | no |
+| ss_cold | 286.7 | 72.17 | no |
+| ss_hot | 241.2 | 29.47 | yes |
+| ff_cold | 482.1 | 237.1 | no |
+| ss_hot_low | 161.1 | -35.29 | yes |
 
-The least device with the fault is PRE1's tail. The headroom row catches it at the two hot slow corners, so
-signoff/mamdle.toml plants it as the fault vcm_low with fails = "spec:headroom", and CI reports it caught.
-The crossing rows and the other benches were not run with the fault on this circuit.
+The clean column is the CI run of e73d31e. The least device with the fault is PRE1's tail. The headroom row
+catches it at the two hot slow corners, so signoff/mamdle.toml plants it as the fault vcm_low with
+fails = "spec:headroom" and build = "make -B layout extracted", and CI reports it caught. The crossing rows
+and the other benches were not run with the fault.
