@@ -42,7 +42,6 @@ set tap_nf [get tap_pair nf]
 set unit_nf [get dac_unit nf]
 set tail_nf [get buffer_tail nf]
 set tail_rows [get buffer_tail rows]
-if {$tail_nf % 2} {error "the buffer tail shares its drains between finger pairs, so nf must be even"}
 if {[get dac_switch nf] != 1} {error "each tail_dac switch unit is one finger"}
 set left_slots {d 3 2 3 1 3 2 3}
 set right_slots {3 2 3 1 3 2 3 0}
@@ -52,17 +51,9 @@ set tap_span [span $size(tap_pair) [expr {2 * $tap_nf + 2}]]
 set half_span [span $size(dac_unit) [expr {8 * $unit_nf + 2}]]
 set dac_span [expr {2 * $half_span + [span $size(dac_diode) [expr {[get dac_diode nf] + 2}]] + 2 * $island_gap}]
 # tail finger pairs spread over two islands a row, the diode between the two in the middle row
-set tail_fingers {}
-set pairs [expr {$tail_nf / 2}]
-for {set i 0} {$i < 2 * $tail_rows} {incr i} {
-    lappend tail_fingers [expr {2 * ($pairs / (2 * $tail_rows) + ($i < $pairs % (2 * $tail_rows)))}]
-}
+set tail_fingers [mirror_fingers $tail_nf $tail_rows]
 set diode_row [expr {$tail_rows / 2}]
-set bdiode_span [span $size(buffer_diode) [expr {[get buffer_diode nf] + 2}]]
-set mirror_span 0
-foreach {a b} $tail_fingers {
-    set mirror_span [expr {max($mirror_span, $bdiode_span + 2 * $island_gap + 2 * [span $size(buffer_tail) [expr {max($a, $b) + 2}]])}]
-}
+set mirror_span [mirror_width buffer_tail buffer_diode $tail_fingers]
 set dac_between 3.0
 set content [tcl::mathfunc::max $pair_span $mirror_span [expr {2 * $dac_span + $dac_between}]]
 
@@ -86,11 +77,7 @@ set ddiode_w [get dac_diode w]
 set switch_w [get dac_switch w]
 
 set mirror_half [expr {max($tail_w, $bdiode_w) / 2}]
-set mirror_rings 0.0
-for {set r 0} {$r < $tail_rows} {incr r} {
-    lappend mirror_ycs [expr {[lindex $mirror_rings end] + $ring_gap + [ext 0] + $mirror_half}]
-    lappend mirror_rings [expr {[lindex $mirror_ycs end] + $mirror_half + [ext 1] + $ring_gap}]
-}
+lassign [mirror_rows $tail_rows $mirror_half] mirror_ycs mirror_rings
 set ring_y0 0.0
 set ring_y1 [lindex $mirror_rings end]
 set pair_yc [expr {$ring_y1 + $ring_gap + [ext 3] + $pair_w / 2}]
@@ -106,16 +93,7 @@ set ib_slot [slot left 5]
 set centre [expr {$left + 1.0 + $content / 2}]
 set ib_drops {}
 foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *] {
-    new_row $mirror_yc $mirror_half
-    lassign [mirror_lists $a ib_buf tail] gates strips
-    island [expr {$centre - $bdiode_span / 2 - $island_gap - [span $size(buffer_tail) [expr {$a + 2}]]}] \
-        $mirror_yc $size(buffer_tail) $gates $strips top
-    lassign [mirror_lists $b ib_buf tail] gates strips
-    island [expr {$centre + $bdiode_span / 2 + $island_gap}] $mirror_yc $size(buffer_tail) $gates $strips top
-    if {$r == $diode_row} {
-        lassign [mirror_lists [get buffer_diode nf] ib_buf ib_buf] gates strips
-        island [expr {$centre - $bdiode_span / 2}] $mirror_yc $size(buffer_diode) $gates $strips top
-    }
+    mirror_row $centre $mirror_yc $mirror_half buffer_tail buffer_diode $a $b ib_buf tail [expr {$r == $diode_row}]
 
     lassign [straps $mirror_yc [expr {min($tail_w, $bdiode_w) / 2 - 0.15}] 3] mirror_tail mirror_ib mirror_vss
     if {$r == 0} {set bottom_tail $mirror_tail}
@@ -154,11 +132,7 @@ foreach net {l0n l0p tail} band [list $pair_a $pair_b $pair_tail] dir {1 -1 0} {
 }
 foreach net {bp bn} slot {0 1} level {0 2} {
     set x [slot left $slot]
-    set top [bar $net 1 $level [expr {$x - $half_spine}]]
-    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
-    spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
-        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
-    pin $net m3 $x $pair_yc
+    gate_spine $net $x $level [expr {$x - $half_spine}] $pair_yc
 }
 
 # tail risers, pair to mirror
@@ -192,11 +166,7 @@ foreach net {sp sn} band [list $tap_a $tap_b] {
 }
 foreach net {l8p l6p l8n l6n} slot {0 1 2 3} level {0 2 4 6} {
     set x [slot right $slot]
-    set top [bar $net 1 $level [expr {$x + $half_spine}]]
-    set bottom [bar $net -1 $level [expr {$x + $half_spine}]]
-    spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
-        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
-    pin $net m3 $x $tap_yc
+    gate_spine $net $x $level [expr {$x + $half_spine}] $tap_yc
 }
 
 # TAIL DACS

@@ -20,20 +20,11 @@ set pair_nf [get pair nf]
 set tail_nf [get tail nf]
 set tail_rows [get tail rows]
 set units [get load units]
-if {$tail_nf % 2} {error "the tail shares its drains between finger pairs, so nf must be even"}
 
 set pair_span [span $size(pair) [expr {2 * $pair_nf + 2}]]
-set tail_fingers {}
-set pairs [expr {$tail_nf / 2}]
-for {set i 0} {$i < 2 * $tail_rows} {incr i} {
-    lappend tail_fingers [expr {2 * ($pairs / (2 * $tail_rows) + ($i < $pairs % (2 * $tail_rows)))}]
-}
+set tail_fingers [mirror_fingers $tail_nf $tail_rows]
 set diode_row [expr {$tail_rows / 2}]
-set diode_span [span $size(diode) [expr {[get diode nf] + 2}]]
-set mirror_span 0
-foreach {a b} $tail_fingers {
-    set mirror_span [expr {max($mirror_span, $diode_span + 2 * $island_gap + 2 * [span $size(tail) [expr {max($a, $b) + 2}]])}]
-}
+set mirror_span [mirror_width tail diode $tail_fingers]
 set load_w [get load w]
 set load_step [expr {$load_w + 0.6}]
 set load_span [expr {2 * $units * $load_step - 0.6}]
@@ -54,11 +45,7 @@ set diode_w [get diode w]
 set pair_w [get pair w]
 
 set mirror_half [expr {max($tail_w, $diode_w) / 2}]
-set mirror_rings 0.0
-for {set r 0} {$r < $tail_rows} {incr r} {
-    lappend mirror_ycs [expr {[lindex $mirror_rings end] + $ring_gap + [ext 0] + $mirror_half}]
-    lappend mirror_rings [expr {[lindex $mirror_ycs end] + $mirror_half + [ext 1] + $ring_gap}]
-}
+lassign [mirror_rows $tail_rows $mirror_half] mirror_ycs mirror_rings
 set ring_y0 0.0
 set ring_y1 [lindex $mirror_rings end]
 set pair_yc [expr {$ring_y1 + $ring_gap + [ext 3] + $pair_w / 2}]
@@ -76,16 +63,7 @@ set ib_drops {}
 set vss_bands {}
 set tail_bands {}
 foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *] {
-    new_row $mirror_yc $mirror_half
-    lassign [mirror_lists $a ib tail] gates strips
-    island [expr {$centre - $diode_span / 2 - $island_gap - [span $size(tail) [expr {$a + 2}]]}] \
-        $mirror_yc $size(tail) $gates $strips top
-    lassign [mirror_lists $b ib tail] gates strips
-    island [expr {$centre + $diode_span / 2 + $island_gap}] $mirror_yc $size(tail) $gates $strips top
-    if {$r == $diode_row} {
-        lassign [mirror_lists [get diode nf] ib ib] gates strips
-        island [expr {$centre - $diode_span / 2}] $mirror_yc $size(diode) $gates $strips top
-    }
+    mirror_row $centre $mirror_yc $mirror_half tail diode $a $b ib tail [expr {$r == $diode_row}]
 
     lassign [straps $mirror_yc [expr {min($tail_w, $diode_w) / 2 - 0.15}] 3] mirror_tail mirror_ib mirror_vss
     if {$r == 0} {set bottom_tail $mirror_tail}
@@ -117,11 +95,7 @@ foreach net {outn tail outp} band [list $pair_outn $pair_tail $pair_outp] {
 }
 foreach net {ip in} slot {0 2} level {0 2} {
     set x [slot left $slot]
-    set top [bar $net 1 $level [expr {$x - $half_spine}]]
-    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
-    spine $x $spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
-        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
-    pin $net m3 $x $pair_yc
+    gate_spine $net $x $level [expr {$x - $half_spine}] $pair_yc
 }
 
 # Risers, four a net: outn up to its bar on m3, outp up to its bar on m4 over the outn strap and bar,

@@ -182,6 +182,16 @@ proc spine {x width y1 y2 drops} {
     }
 }
 
+# gate net on an m3 channel spine at x: its m2 bars at level above and below the row, reaching out to
+# reach, dropped onto the spine, and its pin on the spine at yc
+proc gate_spine {net x level reach yc} {
+    set top [bar $net 1 $level $reach]
+    set bottom [bar $net -1 $level $reach]
+    spine $x $::spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
+        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
+    pin $net m3 $x $yc
+}
+
 proc ring {x1 y1 x2 y2} {
     set o $::origin
     box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
@@ -280,6 +290,55 @@ proc mim {name x y} {
     set dy [expr {$y - $y1 * $g}]
     place [expr {$dx + $::origin}] [expr {$dy + $::origin}]
     list [expr {$x2 * $g + $dx}] [expr {$c1 * $g + $dx}] [expr {$d1 * $g + $dy}] [expr {$c2 * $g + $dx}] [expr {$d2 * $g + $dy}]
+}
+
+# FOLDED MIRROR
+# finger count of each tail island of a mirror folded into rows, two islands a row
+proc mirror_fingers {nf rows} {
+    if {$nf % 2} {error "a folded tail shares its drains between finger pairs, so nf must be even"}
+    set fingers {}
+    set pairs [expr {$nf / 2}]
+    for {set i 0} {$i < 2 * $rows} {incr i} {
+        lappend fingers [expr {2 * ($pairs / (2 * $rows) + ($i < $pairs % (2 * $rows)))}]
+    }
+    return $fingers
+}
+
+# centre lines and ring edges of the rows of a folded mirror, from y = 0 up, for strips half high
+proc mirror_rows {rows half} {
+    set ycs {}
+    set rings 0.0
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend ycs [expr {[lindex $rings end] + $::ring_gap + [ext 0] + $half}]
+        lappend rings [expr {[lindex $ycs end] + $half + [ext 1] + $::ring_gap}]
+    }
+    list $ycs $rings
+}
+
+# widest row of a folded mirror, its two tail islands about the diode
+proc mirror_width {tail diode fingers} {
+    set diode_span [span $::size($diode) [expr {[get $diode nf] + 2}]]
+    set width 0
+    foreach {a b} $fingers {
+        set width [expr {max($width, $diode_span + 2 * $::island_gap + 2 * [span $::size($tail) [expr {max($a, $b) + 2}]])}]
+    }
+    return $width
+}
+
+# one row of a folded mirror centred on x: a tail island of a and of b fingers, the diode between them in
+# the diode's own row
+proc mirror_row {x yc half tail diode a b ib drain with_diode} {
+    set diode_span [span $::size($diode) [expr {[get $diode nf] + 2}]]
+    new_row $yc $half
+    lassign [mirror_lists $a $ib $drain] gates strips
+    island [expr {$x - $diode_span / 2 - $::island_gap - [span $::size($tail) [expr {$a + 2}]]}] \
+        $yc $::size($tail) $gates $strips top
+    lassign [mirror_lists $b $ib $drain] gates strips
+    island [expr {$x + $diode_span / 2 + $::island_gap}] $yc $::size($tail) $gates $strips top
+    if {$with_diode} {
+        lassign [mirror_lists [get $diode nf] $ib $ib] gates strips
+        island [expr {$x - $diode_span / 2}] $yc $::size($diode) $gates $strips top
+    }
 }
 
 # RESISTORS
