@@ -103,8 +103,7 @@ foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *]
         strap ib_buf {*}$mirror_ib [expr {$ib_slot - $half_spine}]
         lappend ib_drops {*}$mirror_ib
     }
-    strap vss {*}$mirror_vss [list $left $right]
-    foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $mirror_vss 0] [expr {$x + 0.16}] [lindex $mirror_vss 1]}
+    vss_strap {*}$mirror_vss $left $right
     set y [bar ib_buf 1 0 [expr {$ib_slot - $half_spine}]]
     lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]
 }
@@ -216,8 +215,7 @@ foreach dac {lf hf} {
 }
 
 lassign [straps $unit_yc [expr {min($unit_w, $ddiode_w) / 2 - 0.15}] 2] unit_ib unit_vss
-strap vss {*}$unit_vss [list $left $right]
-foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $unit_vss 0] [expr {$x + 0.16}] [lindex $unit_vss 1]}
+vss_strap {*}$unit_vss $left $right
 set switch_band [list [expr {$switch_yc - $switch_w / 2 + 0.15}] [expr {$switch_yc + $switch_w / 2 - 0.15}]]
 foreach dac {lf hf} side {left right} sign {-1 1} {
     set x [slot $side 0]

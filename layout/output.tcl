@@ -74,8 +74,7 @@ foreach mirror_yc $mirror_ycs {a b} $tail_fingers r [lsearch -all $mirror_ycs *]
         strap ib {*}$mirror_ib [expr {$ib_slot + $half_spine}]
         lappend ib_drops {*}$mirror_ib
     }
-    strap vss {*}$mirror_vss [list $left $right]
-    foreach x [list $left $right] {via1 [expr {$x - 0.16}] [lindex $mirror_vss 0] [expr {$x + 0.16}] [lindex $mirror_vss 1]}
+    vss_strap {*}$mirror_vss $left $right
     lappend vss_bands $mirror_vss
     set y [bar ib 1 0 [expr {$ib_slot + $half_spine}]]
     lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]

@@ -144,9 +144,7 @@ foreach side {lower upper} {
 cover [lindex $strap_x(t1) 0] [lindex $pre1_tail 0] [lindex $strap_x(t1) 1] [lindex $pre1_tail 1] $windows
 foreach net {inp inn} level {0 2} {
     set x $spine_x($net)
-    set top [bar $net 1 $level [expr {$x - $half_spine}]]
-    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
-    lappend drops($net) [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
+    lappend drops($net) {*}[gate_bars $net $level [expr {$x - $half_spine}]]
 }
 
 # PRE2
@@ -168,9 +166,7 @@ foreach net {sp sn} {
 cover [lindex $strap_x(t2) 0] [lindex $pre2_tail 0] [lindex $strap_x(t2) 1] [lindex $pre2_tail 1] $windows
 foreach net {ap an} level {0 2} {
     set x $spine_x($net)
-    set top [bar $net 1 $level [expr {$x - $half_spine}]]
-    set bottom [bar $net -1 $level [expr {$x - $half_spine}]]
-    lappend drops($net) [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
+    lappend drops($net) {*}[gate_bars $net $level [expr {$x - $half_spine}]]
 }
 
 # ROWS TO STRAPS
@@ -359,8 +355,7 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     }
     strap ib [expr {$yc + 0.2}] [expr {$yc + $inner}] [expr {$ib_x - $half_spine}]
     lappend ib_drops [expr {$yc + 0.2}] [expr {$yc + $inner}]
-    strap vss [expr {$yc - $inner}] [expr {$yc - 0.2}] [list $mirror_left $ring_right]
-    foreach x [list $mirror_left $ring_right] {via1 [expr {$x - 0.16}] [expr {$yc - $inner}] [expr {$x + 0.16}] [expr {$yc - 0.2}]}
+    vss_strap [expr {$yc - $inner}] [expr {$yc - 0.2}] $mirror_left $ring_right
     set y [bar ib 1 0 [expr {$ib_x - $half_spine}]]
     lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]
 }

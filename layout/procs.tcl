@@ -50,6 +50,15 @@ proc gate_type {model} {
     dict get {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt nfetlvt} $model
 }
 
+# bounding box, in internal units, of what layer holds in the window y1 to y2 round the origin
+proc layer_box {layer {y1 -200} {y2 200}} {
+    box values -200um ${y1}um 200um ${y2}um
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
 # Finger pitch of a multi-finger device, as the generator spaces it.
 proc pitch {l} {
     set half [expr {ceil((max($l, 0.185) / 2 + 0.29) / 0.005 - 1e-6) * 0.005}]
@@ -89,10 +98,7 @@ proc island {x0 yc size gates strips {sides both}} {
     set params [dict merge [sky130::${model}_defaults] \
         [dict create w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]]
     sky130::${model}_draw $params
-    box values -200um -200um 200um 200um
-    select area [gate_type $model]
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
+    lassign [layer_box [gate_type $model]] gx1 gy1 gx2 gy2
     set first [expr {$gx1 * $::grid + $l / 2}]
     set middle [expr {($gy1 + $gy2) * $::grid / 2}]
     set step [expr {$nf > 1 ? [pitch $l] : $l + 0.29}]
@@ -182,14 +188,25 @@ proc spine {x width y1 y2 drops} {
     }
 }
 
-# gate net on an m3 channel spine at x: its m2 bars at level above and below the row, reaching out to
-# reach, dropped onto the spine, and its pin on the spine at yc
-proc gate_spine {net x level reach yc} {
+# m2 gate bars of one net at level above and below the row, reaching out to reach; returns the bars'
+# edges, top bar first, for the vias onto a spine
+proc gate_bars {net level reach} {
     set top [bar $net 1 $level $reach]
     set bottom [bar $net -1 $level $reach]
-    spine $x $::spine_width [expr {$bottom - 0.3}] [expr {$top + 0.3}] \
-        [list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]]
+    list [expr {$top - 0.19}] [expr {$top + 0.19}] [expr {$bottom - 0.19}] [expr {$bottom + 0.19}]
+}
+
+# gate net on an m3 channel spine at x, which runs 0.3 um past both bars, and its pin on the spine at yc
+proc gate_spine {net x level reach yc} {
+    set drops [gate_bars $net $level $reach]
+    spine $x $::spine_width [expr {[lindex $drops 2] - 0.11}] [expr {[lindex $drops 1] + 0.11}] $drops
     pin $net m3 $x $yc
+}
+
+# vss strap on m2 across a row from x1 to x2, y1 to y2, dropped onto the ring at both ends
+proc vss_strap {y1 y2 x1 x2} {
+    strap vss $y1 $y2 [list $x1 $x2]
+    foreach x [list $x1 $x2] {via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2}
 }
 
 proc ring {x1 y1 x2 y2} {
@@ -278,13 +295,8 @@ proc straps {yc half count} {
 # the bottom plate's right edge and the capacitor's box
 proc mim {name x y} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $::size($name)]
-    box values -200um -200um 200um 200um
-    select area m3
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    select area mimcap
-    lassign [select bbox] c1 d1 c2 d2
-    select clear
+    lassign [layer_box m3] x1 y1 x2 y2
+    lassign [layer_box mimcap] c1 d1 c2 d2
     set g $::grid
     set dx [expr {$x - $x1 * $g}]
     set dy [expr {$y - $y1 * $g}]
@@ -354,10 +366,7 @@ proc resistor {name x y} {
     set g $::grid
     set pads {}
     foreach y1 {-200 0} y2 {0 200} {
-        box values -200um ${y1}um 200um ${y2}um
-        select area m1
-        lassign [select bbox] a1 b1 a2 b2
-        select clear
+        lassign [layer_box m1 $y1 $y2] a1 b1 a2 b2
         lappend pads [list [expr {$a1 * $g + $x}] [expr {$b1 * $g + $y}] [expr {$a2 * $g + $x}] [expr {$b2 * $g + $y}]]
     }
     place [expr {$x + $::origin}] [expr {$y + $::origin}]
@@ -374,13 +383,8 @@ proc resistors {name x0 yc nx} {
     set params [dict merge [sky130::${model}_defaults] \
         [dict create w $w l [dict get $size l] nx $nx m 1 guard 0]]
     sky130::${model}_draw $params
-    box values -200um -200um 200um 200um
-    select area xpc
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
-    select area m1
-    lassign [select bbox] mx1 my1 mx2 my2
-    select clear
+    lassign [layer_box xpc] gx1 gy1 gx2 gy2
+    lassign [layer_box m1] mx1 my1 mx2 my2
     set g $::grid
     set dy [expr {$yc - ($gy1 + $gy2) * $g / 2}]
     place [expr {$x0 - $gx1 * $g + $::origin}] [expr {$dy + $::origin}]
@@ -429,10 +433,7 @@ proc mim_turned {name side x y} {
     set g $::grid
     set boxes {}
     foreach layer {m3 mimcap} {
-        box values -200um -200um 200um 200um
-        select area $layer
-        lappend boxes [lmap value [select bbox] {expr {$value * $g}}]
-        select clear
+        lappend boxes [lmap value [layer_box $layer] {expr {$value * $g}}]
     }
     lassign [lindex $boxes 0] x1 y1
     set dx [expr {$x - $x1}]
