@@ -184,8 +184,8 @@ Round 3, revision 4
      - serious
      - Eye stimulus of one period to settle and one to measure, a 4 ps largest step, and each drawn block
        simulated from its extraction with the fingers merged into their schematic instances.
-     - ``make runtime`` on each CI run: 2645 s summed in the CI run of 102c672 (645 s on 8 cores),
-       against about 15,300 s for 562b893 scaled from both commits' benches run side by side at tt on the
+     - ``make runtime`` on each CI run: 2879 s summed in the CI run of 477e580 (675 s on 8 cores),
+       against about 16,900 s for 562b893 scaled from both commits' benches run side by side at tt on the
        same machine.
    * - Only the core was drawn, so the preamp's wiring at S and the output's at node 8 were estimates, and
        the peak sat 41 MHz inside its window at ss_hot.
@@ -195,7 +195,7 @@ Round 3, revision 4
        the drawn preamp is 13.9 fF a side against a 10 fF budget after three recorded attempts.
      - Every row, on the extracted preamp, core and output; ``signoff/preamp.toml`` and
        ``signoff/output.toml``; row ``peak_frequency`` (2.247 GHz at ss_hot and 2.751 GHz at ff_cold in
-       the CI run of 102c672, 47 and 49 MHz inside); the S budget stands in ``signoff/pending``.
+       the CI run of 477e580, 47 and 49 MHz inside); the S budget stands in ``signoff/pending``.
    * - Sizing comments disagreed with their devices (the bias's PMOS mirror length, the line's capacitance,
        the bias outputs' current, the LF full scale).
      - minor

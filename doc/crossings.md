@@ -12,7 +12,7 @@ uncommitted change that they name was a comment in layout/merge_fingers.py.
 ## Rows at the crossings
 
 The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of e73d31e. The CI
-run of 102c672, whose circuits/ and layout/ draw the same blocks, gave the same figures in every row. The
+runs of 102c672 and 477e580, whose circuits/ and layout/ draw the same blocks, gave the same figures in every row. The
 limits are the specification's, except headroom, which is the project's.
 
 | Row | Figure | Limit | ff_cold_high | ff_hot_low |

@@ -65,7 +65,7 @@ The clean-clone CI run of 562b893 spent about 17,500 s in ngspice on 8 cores, 80
 - **One pattern to settle, one to measure.** The eye stimulus now holds two PRBS7 periods in place of three. The eye read over the second period alone moved by +0.016 mV at ff_hot_low and by +0.006 mV on the worst eye sample at tt (sample 2, 114.533 to 114.539 mV), since the pattern repeats exactly once settled.
 - **A 4 ps largest step.** The eye is sampled at 64 phases a unit interval, and a 4 ps step still resolves the 30 ps edges. The eye moved by -0.017 mV at ff_hot_low and by -0.095 mV on the worst sample. With the shorter stimulus the eye at ff_hot_low took 45 s, against 452 s for the reference settings.
 
-With the preamp and output drawn too, all three merged netlists against Magic's finger-by-finger netlists give 10.72 against 10.73 dB of boost, 9.467 against 9.452 dB of LF secondary peak and 4.294 against 4.291 dB of margin at tt (signoff sim, benches ac and loop). The CI run of e73d31e spent 2912 s in ngspice over 133 runs (`make runtime`, 706 s of wall time on 8 cores). Every bench at tt was then run once on e73d31e and on 562b893 side by side on the same machine: the eye took 103 s against 703 s, the 6 Gb/s eye 69 s against 577 s, the step bench 15 s against 130 s and the model bench 79 s against 138 s. Scaling each bench's sum in the CI run by its own ratio puts 562b893's CI at about 16,900 s, so the new one takes 17% of it, inside the third that the plan allows. The CI run of 102c672, whose figures equal e73d31e's in every row, spent 2645 s in 645 s of wall time, and scaled the same way 562b893's comes to about 15,300 s, again 17%.
+With the preamp and output drawn too, all three merged netlists against Magic's finger-by-finger netlists give 10.72 against 10.73 dB of boost, 9.467 against 9.452 dB of LF secondary peak and 4.294 against 4.291 dB of margin at tt (signoff sim, benches ac and loop). The CI run of e73d31e spent 2912 s in ngspice over 133 runs (`make runtime`, 706 s of wall time on 8 cores). Every bench at tt was then run once on e73d31e and on 562b893 side by side on the same machine: the eye took 103 s against 703 s, the 6 Gb/s eye 69 s against 577 s, the step bench 15 s against 130 s and the model bench 79 s against 138 s. Scaling each bench's sum in the CI run by its own ratio puts 562b893's CI at about 16,900 s, so the new one takes 17% of it, inside the third that the plan allows. The CI runs of 102c672 and 477e580, whose figures equal e73d31e's in every row, spent 2645 s and 2879 s in 645 and 675 s of wall time, and scaled the same way 562b893's comes to about 15,300 and 16,900 s, 17% each time.
 
 ## Pole capacitors after the preamp and output were drawn
 The first drawn preamp lowered the peak boost by 0.41 dB and the peak by 21 MHz at tt, and the first drawn output stage by 0.21 dB and 4 MHz (signoff sim, bench ac, each block extracted alone). The preamp's cause was about 80 fF of wiring on PRE1's outputs, mostly coupling to PRE1's tail strap and between the two sides, on top of the 0.27 pF MIMs that set PRE1's pole near 6 GHz, so the pole fell to about 4.4 GHz. The output's was 112 to 116 fF on each output against the 30 fF estimated. The strap rework of the preamp cut ap and an to 62 and 65 fF, and each pole MIM now absorbs its node's wiring, counted with the coupling between the two sides twice: PRE1's MIMs are 9.88 um (203 fF) for 273 fF in all, and the output's are 21.9 um (0.98 pF) for 1.1 pF with the block's own wiring. With both blocks drawn and the pole capacitors resized, the boost at tt is 10.77 dB against 10.96 dB before either was drawn.
