@@ -6,6 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 GENERATED := benches/channel.spice benches/prbs7_5g.inc benches/prbs7_6g.inc benches/prbs7_overdrive_5g.inc \
+             benches/prbs7_codestep_5g.inc benches/prbs7_wake_5g.inc \
              benches/headroom_copies.inc
 
 MAGIC ?= magic
@@ -18,7 +19,7 @@ LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
 SCHEMATIC_core := circuits/core.spice circuits/buffer.spice circuits/tap.spice circuits/tail_dac.spice
 
-.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive noise-budget model-budget touchstone datasheet clean
+.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive codestep powerdown noise-budget model-budget touchstone datasheet clean
 
 all: build test
 
@@ -30,7 +31,8 @@ build: $(GENERATED) $(LAYOUT) $(EXTRACTED)
 benches/channel.spice: benches/gen_channel.py
 	$(PYTHON) benches/gen_channel.py
 
-benches/prbs7_5g.inc benches/prbs7_6g.inc benches/prbs7_overdrive_5g.inc &: benches/gen_stimulus.py measure/prbs.py
+benches/prbs7_5g.inc benches/prbs7_6g.inc benches/prbs7_overdrive_5g.inc benches/prbs7_codestep_5g.inc \
+  benches/prbs7_wake_5g.inc &: benches/gen_stimulus.py measure/prbs.py
 	$(PYTHON) benches/gen_stimulus.py
 
 benches/headroom_copies.inc: benches/gen_headroom.py $(wildcard circuits/*.spice)
@@ -88,6 +90,12 @@ mismatch: build
 
 overdrive: build
 	$(PYTHON) runs/overdrive.py -j $(RUNJOBS)
+
+codestep: build
+	$(PYTHON) runs/codestep.py -j $(RUNJOBS)
+
+powerdown: build
+	$(PYTHON) runs/powerdown.py -j $(RUNJOBS)
 
 noise-budget: build
 	$(PYTHON) runs/noise_budget.py

@@ -9,7 +9,7 @@ OUTPUT = ROOT / "benches" / "headroom_copies.inc"
 # The bench instantiates the top cell as xdut, with these nets on its ports in order
 TOP_CELL = "mamdle"
 TOP_INSTANCE = "xdut"
-TOP_NETS = ("inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0").split()
+TOP_NETS = ("inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd 0").split()
 
 # The tail and mirror output devices, by cell: instance names, or a pattern for a family of units
 TARGETS = {

@@ -19,12 +19,17 @@ rload outp outn 100
 
 .include tap_codes.inc
 
-xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle
+* POWER-DOWN
+* pd held low through 1k, as a CMOS driver holds it
+rpd pd 0 1k
+
+xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd 0 mamdle
 
 * COPIES
 * Extraction renumbers the real devices, so each one's Vdsat comes from a schematic copy held at the
 * voltages of its nets. The copies and their .save lines are generated from circuits/.
 .include headroom_copies.inc
+.save v(vdd) v(xdut.xsplit.xpre.dtop) v(xdut.xsplit.xpre.dbot)
 
 .control
 set num_threads=1
@@ -37,6 +42,16 @@ optran 1 1 1 0 10u 0
 op
 if $sim_status = 0
   write headroom.raw
+
+  * DIVIDER SWITCHES
+  * each carries the divider's current with pd low and lowers or raises vcm by its drop
+  let switch_top_mv = (v(vdd) - v(xdut.xsplit.xpre.dtop)) * 1e3
+  let switch_bottom_mv = v(xdut.xsplit.xpre.dbot) * 1e3
+  let divider_switch_mv = switch_top_mv
+  if switch_bottom_mv > switch_top_mv
+    let divider_switch_mv = switch_bottom_mv
+  end
+  echo "divider_switch_mv = $&divider_switch_mv"
 else
   echo "headroom: the operating point did not converge, so no raw file is written"
 end

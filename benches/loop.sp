@@ -19,6 +19,10 @@ rload outp outn 100
 
 .include tap_codes.inc
 
+* POWER-DOWN
+* pd held low through 1k, as a CMOS driver holds it
+rpd pd 0 1k
+
 * INJECTION
 * the buffer gate (forward side) is b = s + vinj; the current source drives the S side
 vinjp bp sp dc 0 ac 0
@@ -26,7 +30,7 @@ vinjn bn sn dc 0 ac 0
 iinjp 0 sp dc 0 ac 0
 iinjn 0 sn dc 0 ac 0
 
-xdut inp inn outp outn sp sn bp bn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle_split
+xdut inp inn outp outn sp sn bp bn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd 0 mamdle_split
 
 .control
 set num_threads=1

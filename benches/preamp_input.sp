@@ -18,7 +18,12 @@ ccn cn inn 10n
 csp sp 0 100f
 csn sn 0 100f
 
-xdut inp inn sp sn ib vdd 0 preamp
+* POWER-DOWN
+* pd low and pdb high, as the bias block's inverter drives it
+rpd pd 0 1k
+rpdb pdb vdd 1k
+
+xdut inp inn sp sn ib pd pdb vdd 0 preamp
 
 .control
 set num_threads=1

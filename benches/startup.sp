@@ -7,8 +7,12 @@ MAMDLE bias reference start-up from a supply ramp and from the zero-current stat
 * SUPPLY
 vsupply vdd 0 pwl(0 {vstart} 1u {vdd})
 
+* POWER-DOWN
+* pd held low through 1k; pdb is the block's own output
+rpd pd 0 1k
+
 * REFERENCE
-xbias ib_pre ib_buf ib_lf ib_hf ib_out vdd 0 bias
+xbias ib_pre ib_buf ib_lf ib_hf ib_out pd pdb vdd 0 bias
 
 * LOADS
 * nfet diodes like the mirror inputs downstream

@@ -27,7 +27,11 @@ rload outp outn 100
 
 .include tap_codes.inc
 
-xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd 0 mamdle
+* POWER-DOWN
+* pd held low through 1k, as a CMOS driver holds it
+rpd pd 0 1k
+
+xdut inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd 0 mamdle
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt bias ib_pre ib_buf ib_lf ib_hf ib_out vdd vss
+.subckt bias ib_pre ib_buf ib_lf ib_hf ib_out pd pdb vdd vss
 
 * BETA MULTIPLIER
 
@@ -33,8 +33,9 @@ Xout ib_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=193.7 l=1 nf=16 ad=28.09 as=
 
 * START-UP
 
-* Long and narrow to hold the idle pull-up current at 1 to 2 uA
-Xpullup start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long and narrow to hold the idle pull-up current at 1 to 2 uA. Its gate is pd, so the branch draws
+* nothing in power-down.
+Xpullup start pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Holds start below 15 mV against the pull-up once nbias is up
 Xsense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,4 +43,22 @@ Xsense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 * Drives current from pbias into nbias while start is high. Its source is on nbias, so it is firmly off
 * (Vgs about -0.9 V) once the core runs.
 Xinject pbias start nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
+* pd high holds nbias and every mirror gate downstream at vss and pbias at vdd. No switch carries a
+* bias current with pd low, so each is sized only to hold its node against leakage.
+Xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start low, so that Xinject stays off while nbias and pbias are held
+Xstartoff start pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnoff nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpoff pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* one clamp a mirror gate
+Xcpre ib_pre pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcbuf ib_buf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclf ib_lf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xchf ib_hf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcout ib_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -1,14 +1,14 @@
-.subckt mamdle inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd vss
-xsplit inp inn outp outn sp sn sp sn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd vss mamdle_split
+.subckt mamdle inp inn outp outn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd vss
+xsplit inp inn outp outn sp sn sp sn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd vss mamdle_split
 .ends mamdle
 
 * The loop bench breaks both loops at the buffer gates (bp, bn), which mamdle ties to S.
-.subckt mamdle_split inp inn outp outn sp sn bp bn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd vss
-xpre inp inn sp sn ib_pre vdd vss preamp
+.subckt mamdle_split inp inn outp outn sp sn bp bn lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 pd vdd vss
+xpre inp inn sp sn ib_pre pd pdb vdd vss preamp
 xcore sp sn bp bn l0p l0n l6p l6n l8p l8n ib_buf ib_lf ib_hf lf_code0 lf_code1 lf_code2 lf_code3 hf_code0 hf_code1 hf_code2 hf_code3 vdd vss core
 xline l0p l0n l6p l6n l8p l8n vdd line
 xout l8p l8n outp outn ib_out vdd vss output
-xbias ib_pre ib_buf ib_lf ib_hf ib_out vdd vss bias
+xbias ib_pre ib_buf ib_lf ib_hf ib_out pd pdb vdd vss bias
 
 * ESTIMATED WIRE LOADS
 * The preamp, core and output are drawn and extracted, so these are the wires between blocks, at

@@ -9,9 +9,18 @@ set size(tail)        {model sky130_fd_pr__nfet_01v8 w 10.0 l 0.5}
 set size(unit_res)    {model sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.24}
 set size(divider_top) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 21.5}
 set size(divider_bot) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 27.5}
+set size(switch_top)  {model sky130_fd_pr__pfet_01v8 w 5.0 l 0.25 nf 48}
+set size(switch_bot)  {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 8}
 set size(pole_cap)    {w 9.88 l 9.88}
 set size(cm_cap)      {w 31.5 l 31.5}
 set size(ib_cap)      {w 22.2 l 22.2}
+
+# Strap widths in um, with the DC current at ss, 85 C, 1.89 V and low resistance. Every divider unit and
+# switch carries at most 56 uA and every keeper unit 5 uA, so their straps are drawn at the widths that
+# their vias need rather than from current.
+set strap(switch)      0.8    ;# source and drain straps, m2, 56 uA
+set strap(divider)     0.5    ;# vdd, vcm, dtop and dbot on m3 and m4, 61 uA at most (divider and keeper)
+set strap(unit)        1.31   ;# unit to unit on m1 and m2, the contact pad's width, 56 uA
 
 set output build/layout/preamp.gds
 source [file join [file dirname [info script]] procs.tcl]
@@ -72,13 +81,15 @@ set pre1_x1 [expr {$pre1_x2 - $pre1_span}]
 proc inlet {k} {expr {$::pre1_x1 - $::slot_first - $k * $::slot_step}}
 foreach net {ap an vdd} k {0 1 2} {set spine_x($net) [channel $k]}
 
-# divider left of the rows, from the row below the pairs up; the legs' tops in line
-set bottom_x0 [expr {$ring_left - 1.0 - [res_span divider_bot 5]}]
-set top_x0 [expr {$bottom_x0 - 1.5 - [res_span divider_top 2]}]
-set divider_left [expr {$top_x0 - 1.0}]
-set divider_top [expr {$ring_b1 + 1.0 + 2 * [res_half [get divider_bot l]]}]
-set vcm_x [expr {$bottom_x0 + [get divider_bot w] / 2}]
 foreach net {inp inn vcm} k {0 1 2} {set spine_x($net) [inlet $k]}
+
+# The divider and its keeper lie in two rows under the ib capacitor, as wide as the cell, with the
+# switches beside the capacitor. vdd and vcm come down the left side to them.
+set input_x -83.08                ;# inp and inn pins, where the floorplan brings the inputs in
+set array_slots 39
+set array_left [expr {$ring_right - 2.0 - [res_span divider_bot $array_slots]}]
+set left_vdd_x [expr {$array_left + 0.55}]
+set left_vcm_x [expr {$left_vdd_x + 1.2}]
 
 # RESISTOR ROWS
 set upper [resistors unit_res $res_x0 $upper_yc [llength $upper_units]]
@@ -108,7 +119,7 @@ foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {u
     set band($side,vdd) $outer
     set band($side,vcm) $outer
     bus [unit_xs $units {ap an sp sn}] $pad_half {*}$outer
-    bus [unit_xs $units {inp inn}] $pad_half {*}$outer [expr {$side eq "upper" ? $vcm_x : {}}]
+    bus [unit_xs $units {inp inn}] $pad_half {*}$outer
 }
 
 # riser places: PRE1's loads over their own units, R_S inside the units next to PRE2, the far risers
@@ -233,42 +244,27 @@ foreach net {ap an} {
         [expr {[tcl::mathfunc::max {*}$drops($net)] + 0.3}] $drops($net)
 }
 
-# DIVIDER
-# top leg vdd to vcm, bottom leg vcm to vss, the units joined end to end on m1
-set top_leg [resistors divider_top $top_x0 [expr {$divider_top - [res_half [get divider_top l]]}] 2]
-set bottom_leg [resistors divider_bot $bottom_x0 [expr {$divider_top - [res_half [get divider_bot l]]}] 5]
-set leg_half [dict get $top_leg half]
-set chain [list {*}[dict get $top_leg xs] {*}[dict get $bottom_leg xs]]
-set ends {bottom top bottom top bottom top}
-foreach a [lrange $chain 0 end-1] b [lrange $chain 1 end] end $ends {
-    lassign [dict get [expr {$a in [dict get $top_leg xs] ? $top_leg : $bottom_leg}] $end] y1 y2
-    rect m1 [expr {$a - $leg_half}] $y1 [expr {$b + $leg_half}] $y2
-}
-set last [lindex $chain end]
-rect m1 [expr {$last - $leg_half}] [expr {$ring_b1 - 0.115}] [expr {$last + $leg_half}] [lindex [dict get $bottom_leg bottom] 1]
-lassign [dict get $bottom_leg top] y1 y2
-via1 [expr {$vcm_x - $leg_half}] $y1 [expr {$vcm_x + $leg_half}] $y2
-rect m2 [expr {$vcm_x - 0.4}] [lindex $band(upper,vcm) 0] [expr {$vcm_x + 0.4}] $y2
-
-# vdd on m4 from the spine between the pairs to the divider's top
-set vdd_x [lindex $chain 0]
-lassign [dict get $top_leg top] t1 t2
-stack [expr {$vdd_x - $leg_half}] $t1 [expr {$vdd_x + $leg_half}] $t2
+# vdd on m4 from the spine between the pairs to the left side, where it turns down to the divider
 lassign $band(upper,vdd) v1 v2
 set vdd_y1 [expr {($v1 + $v2) / 2 - 0.5}]
 set vdd_y2 [expr {($v1 + $v2) / 2 + 0.5}]
 via3 [expr {$spine_x(vdd) - $half_spine}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
-rect m4 [expr {$vdd_x - $leg_half}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
-rect m4 [expr {$vdd_x - $leg_half}] $vdd_y1 [expr {$vdd_x + $leg_half}] $t2
-pin vdd m4 $vdd_x [expr {($vdd_y1 + $vdd_y2) / 2}]
+rect m4 [expr {$left_vdd_x - 0.3}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
+via3 [expr {$left_vdd_x - 0.3}] $vdd_y1 [expr {$left_vdd_x + 0.3}] $vdd_y2
+pin vdd m4 $left_vdd_x [expr {($vdd_y1 + $vdd_y2) / 2}]
+
+# vcm along the termination's outer bus, out to the left side
+lassign $band(upper,vcm) b1 b2
+rect m2 [expr {$left_vcm_x - 0.3}] $b1 [lindex [unit_xs $upper_units {inp inn}] end] $b2
+via2 [expr {$left_vcm_x - 0.3}] $b1 [expr {$left_vcm_x + 0.3}] $b2
 
 # INPUT PINS
 foreach net {inp inn} dy {2.5 -2.5} {
     set y [expr {$pairs_yc + $dy}]
     set x $spine_x($net)
     via3 [expr {$x - $half_spine}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
-    rect m4 [expr {$divider_left - 0.3}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
-    pin $net m4 $divider_left $y
+    rect m4 [expr {$input_x - 0.3}] [expr {$y - 0.4}] [expr {$x + $half_spine}] [expr {$y + 0.4}]
+    pin $net m4 $input_x $y
 }
 
 # CAPACITORS
@@ -387,14 +383,278 @@ rect m4 [expr {$ib_x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [exp
 plate_tie [expr {$ib_plate - 1.5}] [expr {$ib_plate - 0.2}] [expr {$d2 - 0.5}] [expr {$d2 + 0.8}] $mirror_bottom
 pin ib m3 $ib_x [expr {$mirror_bottom + 3.0}]
 
+# DIVIDER AND KEEPER
+# Two rows of 1.41 um units, the top leg's (21.5 um, T) and the bottom leg's (27.5 um, B) mixed in each
+# row with their tops in line. The divider's seven units sit in the middle of the upper row. The keeper's
+# T units come in pairs spread over both rows, so that in each of the two dividers the top leg's centroid
+# lies within 3 um of the bottom leg's, and a linear gradient barely moves either ratio.
+set array_rows(1) BBTTBBBBBBTTBBBBBBTTBBBBBBBTTBBBBBBTTBB
+set array_rows(2) BBTTBBBBBTTBBBBTTBBBBBTTBBBBTTBBBBBTTB-
+foreach r {1 2} {
+    if {[string length $array_rows($r)] != $array_slots} {error "array row $r is not $array_slots slots"}
+}
+if {[regexp -all T $array_rows(1)$array_rows(2)] != 22 || [regexp -all B $array_rows(1)$array_rows(2)] != 55} {
+    error "the array must hold 22 T and 55 B units"
+}
+
+set unit_step [expr {[get divider_bot w] + 0.48}]
+set unit_half [expr {$strap(unit) / 2}]
+set row_height [expr {2.0 + 2 * [res_half [get divider_bot l]]}]
+set array_top [expr {$ib_cap_y - 1.0}]
+set row_top(1) $array_top
+set row_top(2) [expr {$array_top - $row_height}]
+proc slot_x {k} {expr {$::array_left + 1.0 + [get divider_bot w] / 2 + $k * $::unit_step}}
+proc slot_kind {row k} {string index $::array_rows($row) $k}
+proc flip {end} {expr {$end eq "top" ? "bottom" : "top"}}
+proc drop {x y1 y2} {
+    set h [expr {$::strap(divider) / 2}]
+    rect m3 [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# units run by run, keeping each row's pad bands by kind and end
+foreach r {1 2} {
+    set k 0
+    foreach run [regexp -all -inline {T+|B+|-+} $array_rows($r)] {
+        set kind [string index $run 0]
+        set n [string length $run]
+        if {$kind ne "-"} {
+            set name [expr {$kind eq "T" ? "divider_top" : "divider_bot"}]
+            set drawn [resistors $name [expr {[slot_x $k] - [get $name w] / 2}] \
+                [expr {$row_top($r) - 1.0 - [res_half [get $name l]]}] $n]
+            if {abs([lindex [dict get $drawn xs] end] - [slot_x [expr {$k + $n - 1}]]) > 0.002} {error "unit pitch differs from $unit_step"}
+            set pad_band($r,$kind,top) [dict get $drawn top]
+            set pad_band($r,$kind,bottom) [dict get $drawn bottom]
+        }
+        incr k $n
+    }
+}
+proc band_of {row k end} {lindex $::pad_band($row,[slot_kind $row $k],$end) }
+proc pad_via {row k end} {
+    set x [slot_x $k]
+    lassign [band_of $row $k $end] y1 y2
+    via1 [expr {$x - $::unit_half}] $y1 [expr {$x + $::unit_half}] $y2
+}
+# via1 and via2 on a pad, for an m3 wire that lands on it
+proc pad_stack {row k end} {
+    pad_via $row $k $end
+    set x [slot_x $k]
+    lassign [band_of $row $k $end] y1 y2
+    set y [expr {($y1 + $y2) / 2}]
+    via2 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+    return $y
+}
+
+# Units a and b joined at one end, on m1 where no pad of the other units between them lies on that band,
+# else on m2 with a via at each pad. Unit ends of the other kind lie 6 um apart, so a pair of T units is
+# passed under on m1 at the B units' bottom, and B units at the T units' bottom.
+proc join_units {row a b end} {
+    global m2_spans
+    set kind [slot_kind $row $a]
+    if {[slot_kind $row $b] ne $kind && $end eq "bottom"} {error "slots $a and $b of row $row end at different heights"}
+    set layer m1
+    for {set k [expr {min($a, $b) + 1}]} {$k < max($a, $b)} {incr k} {
+        set other [slot_kind $row $k]
+        if {$other ne "-" && ($end eq "top" || $other eq $kind)} {set layer m2}
+    }
+    set x1 [expr {[slot_x [expr {min($a, $b)}]] - $::unit_half}]
+    set x2 [expr {[slot_x [expr {max($a, $b)}]] + $::unit_half}]
+    lassign [band_of $row $a $end] y1 y2
+    if {$layer eq "m2"} {
+        foreach {from to} [expr {[info exists m2_spans($row,$end)] ? $m2_spans($row,$end) : {}}] {
+            if {$x1 < $to + 0.3 && $x2 > $from - 0.3} {error "m2 joins cross in row $row at the $end"}
+        }
+        lappend m2_spans($row,$end) $x1 $x2
+        pad_via $row $a $end
+        pad_via $row $b $end
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# units in series in the order given, the first entered at entry; returns the end that the last leaves by
+proc chain {row slots entry} {
+    set end $entry
+    foreach a [lrange $slots 0 end-1] b [lrange $slots 1 end] {
+        set end [flip $end]
+        join_units $row $a $b $end
+    }
+    flip $end
+}
+proc expect {found wanted} {if {$found ne $wanted} {error "a chain leaves by its $found end, not its $wanted"}}
+
+# Divider, slots 16 to 22: dtop enters XRcmt1 at the top, vcm leaves XRcmt2 at the top and crosses on m2
+# to XRcmb1, and the bottom leg runs back under the T pair to leave XRcmb5 at the bottom for dbot.
+expect [chain 1 {18 19} top] top
+expect [chain 1 {22 21 20 17 16} top] bottom
+join_units 1 19 22 top
+
+# keeper's top leg: vdd at slot 11 of the upper row, down at slot 2, along the lower row, up at slot 36,
+# vcm at slot 27
+expect [chain 1 {11 10 3 2} bottom] bottom
+expect [chain 2 {2 3 9 10 15 16 22 23 28 29 35 36} bottom] bottom
+expect [chain 1 {36 35 28 27} bottom] bottom
+foreach k {2 36} {
+    drop [slot_x $k] [pad_stack 1 $k bottom] [pad_stack 2 $k bottom]
+}
+
+# keeper's bottom leg: vcm at slot 23 of the upper row, rightwards, back along the lower row, and
+# rightwards again from slot 0 to vss under slot 15
+expect [chain 1 {23 24 25 26 29 30 31 32 33 34 37 38} bottom] bottom
+expect [chain 2 {37 34 33 32 31 30 27 26 25 24 21 20 19 18 17 14 13 12 11 8 7 6 5 4 1 0} top] top
+expect [chain 1 {0 1 4 5 6 7 8 9 12 13 14 15} bottom] bottom
+set x [slot_x 0]
+lassign [band_of 2 0 top] y1 y2
+lassign [band_of 1 0 bottom] y3 y4
+pad_via 2 0 top
+pad_via 1 0 bottom
+rect m2 [expr {$x - $unit_half}] $y1 [expr {$x + $unit_half}] $y4
+lassign [band_of 2 37 top] y1 y2
+lassign [band_of 1 38 bottom] y3 y4
+pad_via 2 37 top
+pad_via 1 38 bottom
+rect m2 [expr {[slot_x 38] - $unit_half}] $y1 [expr {[slot_x 38] + $unit_half}] $y4
+rect m2 [expr {[slot_x 37] - $unit_half}] $y1 [expr {[slot_x 38] + $unit_half}] $y2
+set x [slot_x 15]
+rect m1 [expr {$x - $unit_half}] [expr {$row_top(2) - 0.115}] [expr {$x + $unit_half}] [lindex [band_of 1 15 bottom] 1]
+
+# keeper's vcm: XRkt20 at slot 27 joins XRkb1 at slot 23 on m2 along the bottom pads
+pad_via 1 27 bottom
+lassign [band_of 1 27 bottom] t1 t2
+lassign [band_of 1 23 bottom] b1 b2
+rect m2 [expr {[slot_x 27] - $unit_half}] $b1 [expr {[slot_x 27] + $unit_half}] $t2
+rect m2 [expr {[slot_x 23] - $unit_half}] $b1 [expr {[slot_x 27] + $unit_half}] $b2
+
+# SWITCHES
+# XSdb and XSdt in one row beside the ib capacitor, XSdb's first drain strip over the divider's dbot pad
+set switch_half [expr {[get switch_bot w] / 2 + [ext 1] + $ring_gap}]
+set switch_bottom [expr {$array_top + 1.5}]
+set switch_top [expr {$switch_bottom + 2 * $switch_half}]
+set switch_yc [expr {$switch_bottom + $switch_half}]
+set switch_pitch [pitch [get switch_bot l]]
+proc switch_lists {nf gate drain source} {
+    set gates [list - {*}[lrepeat $nf $gate] -]
+    set strips [list $source $source]
+    for {set i 0} {$i < $nf / 2} {incr i} {lappend strips $drain $source}
+    lappend strips $source
+    list $gates $strips
+}
+# n-tap ring in an n-well of its own, with the same metal as ring gives a p-tap ring
+proc tap_ring {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    set o $::origin
+    box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
+        [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
+        rect mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b2 + 0.085}]
+    }
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
+        rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.4}] [expr {$a2 + 0.085}] [expr {$b2 - 0.4}]
+    }
+}
+
+new_row $switch_yc [expr {[get switch_bot w] / 2}]
+set nmos_x0 [expr {[slot_x 16] - 2 * $switch_pitch}]
+set nmos_left [expr {$nmos_x0 - 1.0}]
+set nmos_right [expr {[island $nmos_x0 $switch_yc $size(switch_bot) {*}[switch_lists [get switch_bot nf] pdb dbot vss]] + 1.0}]
+set pdb_x [expr {$nmos_right + $slot_first}]
+set pmos_left [expr {$pdb_x + $slot_first + 0.4}]
+set pmos_x0 [expr {$pmos_left + 1.0}]
+set pmos_right [expr {[island $pmos_x0 $switch_yc $size(switch_top) {*}[switch_lists [get switch_top nf] pd dtop vdd]] + 1.0}]
+set pd_x [expr {$pmos_right + 0.4 + $slot_first}]
+
+set strap_gap [expr {$strap(switch) / 2 + 0.5}]
+set upper_strap [list [expr {$switch_yc + $strap_gap - $strap(switch) / 2}] [expr {$switch_yc + $strap_gap + $strap(switch) / 2}]]
+set lower_strap [list [expr {$switch_yc - $strap_gap - $strap(switch) / 2}] [expr {$switch_yc - $strap_gap + $strap(switch) / 2}]]
+vss_strap {*}$upper_strap $nmos_left $nmos_right
+strap vdd {*}$upper_strap [list $pmos_left $pmos_right]
+foreach x [list $pmos_left $pmos_right] {via1 [expr {$x - 0.16}] {*}[lindex $upper_strap 0] [expr {$x + 0.16}] [lindex $upper_strap 1]}
+strap dbot {*}$lower_strap
+strap dtop {*}$lower_strap
+foreach net {pdb pd} x [list $pdb_x $pd_x] {
+    set drops($net) [gate_bars $net 0 [expr {$x - $half_spine}]]
+}
+# The pfet's gate contacts sit 0.045 um further out than the nfet's, which leaves a 0.1 um notch
+# between each contact's m1 and the via above it, so the stubs are filled to the contact's width.
+foreach item $row(pads) {
+    lassign $item net x y side
+    if {$net ne "pd"} continue
+    set bar_y [expr {$switch_yc + $side * ($row(half) + $level_first)}]
+    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $bar_y
+}
+
+# TRACKS
+# m4 over the upper row's top carries pd, pdb, vdd, vcm and dtop across; m3 wires drop onto them from
+# the switches and rise from the units
+set track_nets {pd pdb vdd vcm dtop}
+foreach net $track_nets k {0 1 2 3 4} {set track_y($net) [expr {$array_top - 0.6 - 1.1 * $k}]}
+proc track_via {net x} {
+    set y $::track_y($net)
+    via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+proc track {net x1 x2} {
+    set h [expr {$::strap(divider) / 2}]
+    rect m4 $x1 [expr {$::track_y($net) - $h}] $x2 [expr {$::track_y($net) + $h}]
+}
+set edge_left [expr {$array_left - 0.21}]
+
+foreach net {pd pdb} {
+    set x [set ${net}_x]
+    spine $x $spine_width [expr {$track_y($net) - 0.3}] [expr {[lindex $drops($net) 1] + 0.11}] $drops($net)
+    track_via $net $x
+    track $net $edge_left [expr {$x + 0.3}]
+    pin $net m4 [expr {$edge_left + 0.15}] $track_y($net)
+}
+
+drop $left_vdd_x $vdd_y2 $track_y(vdd)
+track_via vdd $left_vdd_x
+set vdd_rise [lindex [strip_xs vdd] 15]
+track vdd [expr {$left_vdd_x - 0.3}] [expr {$vdd_rise + 0.3}]
+track_via vdd $vdd_rise
+drop $vdd_rise $track_y(vdd) [lindex $upper_strap 1]
+via2 [expr {$vdd_rise - 0.3}] {*}[lindex $upper_strap 0] [expr {$vdd_rise + 0.3}] [lindex $upper_strap 1]
+track_via vdd [slot_x 11]
+drop [slot_x 11] $track_y(vdd) [pad_stack 1 11 bottom]
+
+set dtop_fall [lindex [strip_xs dtop] 0]
+via2 [expr {$dtop_fall - 0.3}] {*}[lindex $lower_strap 0] [expr {$dtop_fall + 0.3}] [lindex $lower_strap 1]
+drop $dtop_fall [lindex $lower_strap 1] $track_y(dtop)
+track_via dtop $dtop_fall
+track dtop [expr {[slot_x 18] - 0.3}] [expr {$dtop_fall + 0.3}]
+track_via dtop [slot_x 18]
+drop [slot_x 18] $track_y(dtop) [pad_stack 1 18 top]
+
+set x [slot_x 16]
+via2 [expr {$x - 0.3}] {*}[lindex $lower_strap 0] [expr {$x + 0.3}] [lindex $lower_strap 1]
+drop $x [lindex $lower_strap 1] [pad_stack 1 16 bottom]
+
+# vcm taps: the keeper's at slot 23, the divider's on XRcmb1's top pad at slot 22
+drop $left_vcm_x [lindex $band(upper,vcm) 1] $track_y(vcm)
+track_via vcm $left_vcm_x
+track vcm [expr {$left_vcm_x - 0.3}] [expr {[slot_x 23] + 0.3}]
+track_via vcm [slot_x 23]
+drop [slot_x 23] $track_y(vcm) [pad_stack 1 23 bottom]
+track_via vcm [slot_x 22]
+drop [slot_x 22] $track_y(vcm) [pad_stack 1 22 top]
+
 # GUARD RINGS
 foreach {y1 y2} [list $ring_b1 $ring_m1 $ring_m1 $ring_m2 $ring_m2 $ring_t2] {
     ring $ring_left $y1 $ring_right $y2
 }
-ring $divider_left $ring_b1 $ring_left [expr {$divider_top + 1.0}]
 foreach y1 [lrange $mirror_rings 1 end] y2 [lrange $mirror_rings 0 end-1] {
     ring $mirror_left $y1 $ring_right $y2
 }
+foreach r {1 2} {
+    ring $array_left [expr {$row_top($r) - $row_height}] $ring_right $row_top($r)
+}
+ring $nmos_left $switch_bottom $nmos_right $switch_top
+foreach x [list $nmos_left $nmos_right] {
+    rect m1 [expr {$x - 0.115}] $array_top [expr {$x + 0.115}] $switch_bottom
+}
+rect m1 [expr {$nmos_left - 0.115}] $switch_top [expr {$nmos_left + 0.115}] $mirror_bottom
+tap_ring $pmos_left $switch_bottom $pmos_right $switch_top
 pin vss m1 [expr {$mirror_left + 1.0}] $mirror_bottom
 
 # OUTPUT

@@ -47,7 +47,7 @@ proc pin {name layer x y} {
 }
 
 proc gate_type {model} {
-    dict get {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt nfetlvt} $model
+    dict get {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt nfetlvt sky130_fd_pr__pfet_01v8 pfet} $model
 }
 
 # bounding box, in internal units, of what layer holds in the window y1 to y2 round the origin

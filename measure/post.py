@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import ac, eye, headroom, loop, step
+from measure import ac, codestep, eye, headroom, loop, step, wakeup
 from measure import raw as rawfile
 from measure.prbs import prbs7
 from measure.raw import MeasureError, read
@@ -18,6 +18,8 @@ EYE_BITS = 127
 SETTLE_TOL = 0.01
 START_TOL = 0.05
 RECOVERY_TOL = 0.05  # share of the normal eye by which a bit may fall short of its levels once recovered
+CODE_PINS = [f"{tap}_code{index}" for tap in ("lf", "hf") for index in range(4)]
+CODESTEP_REFERENCE_B = 64  # bits at B before the step back
 
 
 class _Parser(argparse.ArgumentParser):
@@ -87,8 +89,9 @@ def bench_eye(folder, options):
         raise MeasureError("eye needs --rate, the bit rate in bit/s")
     bit_period = 1 / options.rate
     pattern = prbs7(PRBS_LENGTH)
-    t_start = SETTLE_BITS * bit_period
-    t_stop = (SETTLE_BITS + EYE_BITS) * bit_period
+    first = options.start or 0
+    t_start = (first + SETTLE_BITS) * bit_period
+    t_stop = (first + SETTLE_BITS + EYE_BITS) * bit_period
 
     eye_v, errors, _, _ = _measure(
         folder / "eye.raw", ["time", "vout"],
@@ -115,6 +118,37 @@ def bench_overdrive(folder, options):
                                    tolerance=RECOVERY_TOL))
     return [("overdriven_eye_mv", eye_v * 1e3), ("overdriven_bit_errors", errors), ("normal_eye_mv", normal_v * 1e3),
             ("recovery_ns", recovered * bit_period * 1e9), ("recovery_bit_errors", normal_errors)]
+
+
+def bench_codestep(folder, options):
+    if options.rate is None or not 0 < options.rate < math.inf:
+        raise MeasureError("codestep needs --rate, the bit rate in bit/s")
+    bit_period = 1 / options.rate
+    path = folder / "codestep.raw"
+    trace = read(path, ["time", "vout", "scm", *CODE_PINS])
+    steps = _checked(path, codestep.code_steps, trace["time"], {pin: trace[pin] for pin in CODE_PINS})
+    found = _checked(path, codestep.codestep, trace["time"], trace["vout"], bit_period, prbs7(PRBS_LENGTH), steps,
+                     CODESTEP_REFERENCE_B, RECOVERY_TOL)
+    shift = _checked(path, codestep.common_mode_step, trace["time"], trace["scm"], found.reference_a, steps[0][0])
+    return [("bit_errors", found.bit_errors), ("recovery_bits", max(found.recovery_up, found.recovery_back)),
+            ("recovery_up_bits", found.recovery_up), ("recovery_back_bits", found.recovery_back),
+            ("eye_a_mv", found.eye_a * 1e3), ("eye_b_mv", found.eye_b * 1e3), ("s_cm_step_mv", shift * 1e3)]
+
+
+WAKE_TAILS = ("pre1", "pre2", "buffer", "tap_lf", "tap_hf", "output")
+WAKE_AFTER = 2e-6  # s after pd falls at which the errors left are read
+
+
+def bench_wakeup(folder, options):
+    normal = _measure(folder / "wakeup_normal.raw", ["cm_normal"], lambda trace: float(trace["cm_normal"][0].real))
+    path = folder / "wakeup.raw"
+    trace = read(path, ["time", "v(pd)", "cm", *WAKE_TAILS])
+    real = {name: wave.real for name, wave in trace.items()}
+    times, tail_error, cm_error = _checked(
+        path, wakeup.wake_up, real["time"], real["v(pd)"], {name: real[name] for name in WAKE_TAILS}, real["cm"],
+        normal, WAKE_AFTER)
+    return ([("wake_us", max(times.values()) * 1e6), ("tail_error_2us_pct", tail_error * 100),
+             ("cm_error_2us_mv", cm_error * 1e3)] + [(f"wake_{name}_us", value * 1e6) for name, value in times.items()])
 
 
 def bench_startup(folder, options):
@@ -160,14 +194,17 @@ def bench_headroom(folder, options):
 
 BENCHES = {
     "ac": bench_ac,
+    "codestep": bench_codestep,
     "headroom": bench_headroom,
     "loop": bench_loop,
     "overdrive": bench_overdrive,
     "step": bench_step,
     "eye": bench_eye,
     "startup": bench_startup,
+    "wakeup": bench_wakeup,
 }
-OPTIONS = {"rate": ("eye", "overdrive"), "typical": ("startup",), "switch": ("overdrive",)}
+OPTIONS = {"rate": ("eye", "overdrive", "codestep"), "typical": ("startup",), "switch": ("overdrive",),
+           "start": ("eye",)}
 
 
 # COMMAND
@@ -175,9 +212,10 @@ OPTIONS = {"rate": ("eye", "overdrive"), "typical": ("startup",), "switch": ("ov
 def _parse(argv):
     parser = _Parser(prog="python3 -m measure.post", description="Figures from the raw files of one signoff run.")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--rate", type=float, help="bit rate of the eye bench, bit/s")
+    parser.add_argument("--rate", type=float, help="bit rate of the eye, overdrive and codestep benches, bit/s")
     parser.add_argument("--typical", type=float, help="typical settled iref of the startup bench, A")
     parser.add_argument("--switch", type=int, help="first bit at the normal swing in the overdrive bench")
+    parser.add_argument("--start", type=int, help="first bit of the data in the eye bench, when it is not 0")
     options = parser.parse_args(argv)
     for option, benches in OPTIONS.items():
         if getattr(options, option) is not None and options.bench not in benches:

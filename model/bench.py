@@ -10,7 +10,8 @@ from measure.prbs import prbs7
 from model import testbenches
 from model import eye, noise
 from model.testbenches import CODES, CORE_PORTS, FULL, LINE_PORTS, ModelError, port_currents
-from model.filter import Blocks, F_REF, SECONDARY_BAND, boost, describe, margin, nodal_s21, secondary, terms
+from model.filter import (Blocks, F_REF, SECONDARY_BAND, boost, describe, least_margin, margin, nodal_s21,
+                          secondary, terms)
 
 REFERENCE = 100.0  # ohm, differential, of S11 and S22
 
@@ -122,6 +123,9 @@ def figures(folder, splits=()):
     out += [("model_margin_both_db", margin(full)), ("model_margin_lf_db", margin(terms(blocks, FULL, 0))),
             ("model_margin_hf_db", margin(terms(blocks, 0, FULL)))]
     pairs = np.array([[terms(blocks, lf, hf).s21() for hf in CODES] for lf in CODES])
+    least, least_lf, least_hf, margins = least_margin(blocks)
+    out += [("model_margin_least_db", least), ("model_margin_least_lf_code", least_lf),
+            ("model_margin_least_hf_code", least_hf)]
 
     # error budget terms
     out += [(f"term_{name}", value) for name, value in describe(full, model_peak).items()]
@@ -147,7 +151,7 @@ def figures(folder, splits=()):
                 (f"model_split_{tag}_margin_db", margin(split))]
 
     np.savez_compressed(
-        folder / "model.npz", frequency=blocks.frequency, s21=pairs, s21_channel=channel.s21(),
+        folder / "model.npz", frequency=blocks.frequency, s21=pairs, s21_channel=channel.s21(), margins=margins,
         s11=(blocks.pre_input - REFERENCE) / (blocks.pre_input + REFERENCE),
         s22=(1 / blocks.out_port - REFERENCE) / (1 / blocks.out_port + REFERENCE),
         whole_codes=np.array(testbenches.WHOLE_CODES),

@@ -115,7 +115,7 @@ def noise(model, out):
 
 # TABLES
 
-DRAWN = ("preamp", "core", "output")
+DRAWN = ("preamp", "core", "output", "bias")
 RUN_WORDS = "extracted " + ", ".join(DRAWN)
 LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_low")
 CROSSINGS = ("ff_cold_high", "ff_hot_low")
@@ -250,6 +250,9 @@ MODEL_FIGURES = (
     ("model_margin_both_db", "gain margin at S, both taps (dB)"),
     ("model_margin_lf_db", "gain margin at S, LF tap alone (dB)"),
     ("model_margin_hf_db", "gain margin at S, HF tap alone (dB)"),
+    ("model_margin_least_db", "least gain margin at S over all 256 code pairs (dB)"),
+    ("model_margin_least_lf_code", "LF code of that pair"),
+    ("model_margin_least_hf_code", "HF code of that pair"),
     ("model_lf_secondary_db", "LF secondary peak (dB)"),
     ("model_eye_prbs15_5g_mv", "inner eye, PRBS15 at 5 Gb/s (mV)"),
     ("model_eye_prbs15_6g_mv", "inner eye, PRBS15 at 6 Gb/s (mV)"),

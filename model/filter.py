@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from measure import ac, loop
-from model.testbenches import FULL, ModelError
+from model.testbenches import CODES, FULL, ModelError
 
 F_REF = 100e6           # boost reference, Hz
 SECONDARY_BAND = (4e9, 8e9)
@@ -141,6 +141,25 @@ def boost(t):
 
 def margin(t):
     return loop.gain_margin(t.frequency, t.return_ratio(), f_max=F_MAX)
+
+
+def least_margin(blocks):
+    """(least gain margin in dB, LF code, HF code) over every code pair, and the margins as a 16 x 16 array.
+
+    A pair whose loop never reaches -180 degrees below F_MAX has no gain margin to lose; it reads as
+    infinite and cannot be the least.
+    """
+    margins = np.full((len(CODES), len(CODES)), np.inf)
+    for lf in CODES:
+        for hf in CODES:
+            t = terms(blocks, lf, hf)
+            found = [-gain for f_cross, gain in loop.crossings(t.frequency, t.return_ratio()) if f_cross <= F_MAX]
+            if found:
+                margins[lf, hf] = min(found)
+    if not np.isfinite(margins).any():
+        raise ModelError("no code pair reaches -180 degrees, so no gain margin")
+    lf, hf = np.unravel_index(int(np.argmin(margins)), margins.shape)
+    return float(margins[lf, hf]), int(lf), int(hf), margins
 
 
 def secondary(t):

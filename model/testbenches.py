@@ -85,7 +85,7 @@ def sections(name):
     for line in (BENCHES / name).read_text().splitlines()[1:]:
         if line.lower().startswith(".control"):
             break
-        if re.match(r"\*\s+[A-Z][A-Z ]+$", line):
+        if re.match(r"\*\s+[A-Z][A-Z -]+$", line):
             heading = line[1:].strip()
             found.setdefault(heading, [])
             continue
@@ -164,7 +164,7 @@ def ammeter(port, name):
 
 
 def bias(used, op, suffix=""):
-    lines = [f"xbias{suffix} " + " ".join(name + suffix for name in BIAS_OUTPUTS) + " vdd 0 bias"]
+    lines = [f"xbias{suffix} " + " ".join(name + suffix for name in BIAS_OUTPUTS) + f" 0 pdb{suffix} vdd 0 bias"]
     return lines + [f"vh{name}{suffix} {name}{suffix} 0 dc {op[name]:.6g}" for name in BIAS_OUTPUTS if name not in used]
 
 
@@ -178,7 +178,8 @@ def _deck(title, header, corner, body, control):
 def whole_deck(corner):
     """The ac bench's circuit: its operating point at full code, and S21 at a few code pairs."""
     parts = sections("ac.sp")
-    body = [f".include {CIRCUITS / 'mamdle.spice'}", *parts["SOURCE"], *parts["LOAD"], *code_sources(), *parts["DUT"]]
+    body = [f".include {CIRCUITS / 'mamdle.spice'}", *parts["SOURCE"], *parts["LOAD"], *code_sources(), *parts["POWER-DOWN"],
+            *parts["DUT"]]
     control = ["op", "write op.raw"]
     for lf, hf in WHOLE_CODES:
         control += [*set_codes(lf, hf, corner.vdd), f"ac {SWEEP}", "let s21 = 2*(v(outp)-v(outn))",
@@ -188,7 +189,8 @@ def whole_deck(corner):
 
 def whole_noise_deck(corner):
     parts = sections("noise.sp")
-    body = [f".include {CIRCUITS / 'mamdle.spice'}", *parts["SOURCE"], *parts["LOAD"], *code_sources(), *parts["DUT"]]
+    body = [f".include {CIRCUITS / 'mamdle.spice'}", *parts["SOURCE"], *parts["LOAD"], *code_sources(), *parts["POWER-DOWN"],
+            *parts["DUT"]]
     control = [f"noise v(outp,outn) vin {NOISE_SWEEP}", "setplot previous",
                "write whole_noise.raw inoise_spectrum onoise_spectrum"]
     return _deck("MAMDLE whole-circuit noise beside the model", corner.header, corner, body, control)
@@ -209,9 +211,9 @@ def preamp_deck(corner, op, header, tag=""):
     """The preamp fed as in the ac bench, and a copy fed through the bench channel as in the eye bench, S held."""
     eye = sections("eye.sp")
     channel = [line for line in eye["SUPPLY"] if line.startswith(".include") and "channel" in line]
-    body = [*bias({"ib_pre"}, op), "xpre inp inn sp sn ib_pre vdd 0 preamp", *sections("ac.sp")["SOURCE"],
+    body = [*bias({"ib_pre"}, op), "xpre inp inn sp sn ib_pre 0 vdd vdd 0 preamp", *sections("ac.sp")["SOURCE"],
             *holds(["s"], op),
-            *channel, *bias({"ib_pre"}, op, "c"), "xprec inpc innc spc snc ib_prec vdd 0 preamp",
+            *channel, *bias({"ib_pre"}, op, "c"), "xprec inpc innc spc snc ib_prec 0 vdd vdd 0 preamp",
             "vsrcpc srcpc 0 dc 0 ac 0.5", "vsrcnc srcnc 0 dc 0 ac 0.5 180",
             *[suffixed(line, "c") for line in eye["SOURCE"]], *holds(["s"], op, "c")]
     control = [f"ac {SWEEP}", f"write pre_source{tag}.raw {currents(['s'])} {currents(['s'], 'c')} "
@@ -299,7 +301,7 @@ def large_signal_deck(corner, op):
         body += [f"vd{curve} d{curve} 0 dc 0", *driven(port, op, f"d{curve}", "_core")]
 
     body += ["* PREAMP", "vdpreamp dpreamp 0 dc 0", *bias({"ib_pre"}, op, "_pre"),
-             "xpre_pre inp_pre inn_pre sp_pre sn_pre ib_pre_pre vdd 0 preamp", *driven("in", op, "dpreamp", "_pre"),
+             "xpre_pre inp_pre inn_pre sp_pre sn_pre ib_pre_pre 0 vdd vdd 0 preamp", *driven("in", op, "dpreamp", "_pre"),
              *[f"vh{node}_pre {node}_pre 0 dc {op[node]:.6g}" for node in PORTS["s"]]]
 
     body += ["* OUTPUT", "vdoutput doutput 0 dc 0", *bias({"ib_out"}, op, "_out"),

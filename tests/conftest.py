@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import (START_TAU, STEP_TAU, ac_deck, eye_deck, headroom_deck, loop_deck, overdrive_deck,  # noqa: E402
-                   run_deck, startup_deck, step_deck)
+                   run_deck, startup_deck, step_deck, wakeup_deck)
 
 
 @pytest.fixture(scope="session")
@@ -44,3 +44,8 @@ def headroom_run(tmp_path_factory):
 @pytest.fixture(scope="session")
 def overdrive_run(tmp_path_factory):
     return run_deck(overdrive_deck(), tmp_path_factory.mktemp("overdrive"), ["overdrive.raw"])
+
+
+@pytest.fixture(scope="session")
+def wakeup_run(tmp_path_factory):
+    return run_deck(wakeup_deck(), tmp_path_factory.mktemp("wakeup"), ["wakeup.raw", "wakeup_normal.raw"])

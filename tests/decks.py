@@ -30,6 +30,15 @@ STEP_EDGE = 1e-9
 START_TAU = {"ramp": 0.6e-6, "zero": 0.4e-6}
 START_CURRENT = 50e-6  # 0.5 V across 10k once settled
 
+# WAKE-UP
+# each tail rises with its own time constant from pd falling at WAKE_AT; the pins' common mode starts
+# WAKE_CM_OFFSET off its normal value and returns with WAKE_CM_TAU
+WAKE_AT = 0.2e-6
+WAKE_TAU = {"pre1": 0.1e-6, "pre2": 0.1e-6, "buffer": 0.05e-6, "tap_lf": 0.15e-6, "tap_hf": 0.05e-6, "output": 0.08e-6}
+WAKE_CM_NORMAL = 1.366
+WAKE_CM_OFFSET = 0.03
+WAKE_CM_TAU = 0.2e-6
+
 # HEADROOM
 # copies named as the bench names them: group, device, polarity, then drain, gate, source and bulk in volts
 HEADROOM_COPIES = (
@@ -192,6 +201,22 @@ def startup_deck():
         lines += [f"let iref = i(vsense_{run})", f"write startup_{run}.raw iref"]
     lines.append(".endc")
     return write_deck("post_startup", "* post startup test deck", "\n".join(lines))
+
+
+def wakeup_deck():
+    start = WAKE_AT + 0.5e-9
+    lines = [f"vpd pdn 0 pwl(0 1.8 {WAKE_AT - 0.5e-9:g} 1.8 {start:g} 0)",
+             f"vstep st 0 pwl(0 0 {start:g} 0 {start + 1e-12:g} 1)",
+             f"vcm cmn 0 {WAKE_CM_NORMAL:g}"]
+    for name, tau in WAKE_TAU.items():
+        lines += [f"r_{name} st n_{name} 1k", f"c_{name} n_{name} 0 {tau / 1e3:g}"]
+    lines += ["r_cm st n_cm 1k", f"c_cm n_cm 0 {WAKE_CM_TAU / 1e3:g}",
+              f"b_cm cm_out 0 v = {WAKE_CM_NORMAL - WAKE_CM_OFFSET:g} + {WAKE_CM_OFFSET:g} * v(n_cm)",
+              ".control", "set num_threads=1", "set filetype=binary", "op", "let cm_normal = v(cmn)",
+              "write wakeup_normal.raw cm_normal", "tran 1n 4u 0 1n", "let pd = v(pdn)", "let cm = v(cm_out)"]
+    lines += [f"let {name} = v(n_{name}) * 4e-3" for name in WAKE_TAU]
+    lines += ["write wakeup.raw pd cm " + " ".join(WAKE_TAU), ".endc"]
+    return write_deck("post_wakeup", "* post wakeup test deck", "\n".join(lines))
 
 
 def _line_body(points, period, bits, writes):

@@ -171,3 +171,11 @@ def test_run_folder_required(ac_run, tmp_path):
 ])
 def test_bad_options_refused(eye_runs, arguments, words):
     assert_refused(run_post(eye_runs[5e9], *arguments), *words)
+
+
+def test_eye_start_moves_the_window(eye_runs):
+    base = figures(run_post(eye_runs[5e9], "eye", "--rate", "5e9"))
+    later = figures(run_post(eye_runs[5e9], "eye", "--rate", "5e9", "--start", "100"))
+    assert later["eye_mv"] == pytest.approx(base["eye_mv"], rel=1e-3)
+    assert_refused(run_post(eye_runs[5e9], "eye", "--rate", "5e9", "--start", "300"), "does not cover")
+    assert_refused(run_post(eye_runs[5e9], "startup", "--typical", "1e-4", "--start", "100"), "--start")

@@ -94,3 +94,6 @@ The third attempt changed one thing at a time. Counting each total with the coup
 | The same without the shield | 13.74 | 13.63 | 15.48 |
 
 The m3 straps lie further from the gates and tail strips that they cross, and the narrower straps face the tail strap over a wider gap. The drops beside PRE2 ran side by side and raised the coupling between sp and sn to 1.75 fF. Straps 0.4 um high leave too little room for the via cuts. The shield costs 0.3 fF to vss and saves 0.17 fF between the sides, so it stays. The final drawing carries 13.9 fF on sp and 13.75 fF on sn, about 4.3 fF a side above the devices' own 9.5 fF. Reaching 10 fF needs fewer or smaller R_S heads or fewer drain strips in PRE2, which are schematic changes.
+
+## Power-down fault that the off current could not see
+The first choice of planted fault for the off-current row was the divider's bottom switch left on. In power-down the top switch then isolates the top leg, and the bottom leg pulls vcm down from the keeper's 100 kohm, which we expected to add about 14 uA. The pdoff bench at ff_cold read 5.29 uA against 5.21 uA without the fault (signoff sim, bench pdoff, preamp and bias schematics). The pins' 20 nF of outside coupling hold vcm, so the bottom leg's 43 uA comes out of those capacitors for about 450 us and not from vdd. The top switch left on is the fault that the row sees, since the top leg then charges the same capacitors from vdd through 10 kohm: 44.9 uA at tt and 38.6 uA at ss_cold on the schematics. That current falls to about 5 uA only after some milliseconds, when the pins' common mode has been pulled up near vdd, so the slip would also cost a long wake-up.
