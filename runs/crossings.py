@@ -13,7 +13,7 @@ from records import ROOT, RunError
 DESCRIPTION = "make crossings: every bench once at each crossing that is no row, and the two split-passive cases"
 CONFIG = "runs/crossings_more.toml"
 OUT = ROOT / "build" / "crossings"
-BENCHES = ("ac", "loop", "step", "noise", "s11", "startup", "headroom", "eye")
+BENCHES = ("ac", "loop", "step", "noise", "s11", "startup", "headroom", "pdoff", "wakeup", "eye")
 WANTED = {
     "ac": ("boost_db", "peak_ghz", "lf_secondary_db"),
     "loop": ("margin_both_db", "margin_lf_db", "margin_hf_db", "tap_ratio"),
@@ -22,7 +22,9 @@ WANTED = {
     "s11": ("s11_db",),
     "startup": ("start_us",),
     "headroom": ("headroom_mv", "headroom_pre_mv", "headroom_buf_mv", "headroom_out_mv", "headroom_daclf_mv",
-                 "headroom_dachf_mv", "headroom_bias_mv"),
+                 "headroom_dachf_mv", "headroom_bias_mv", "divider_switch_mv"),
+    "pdoff": ("off_current_ua",),
+    "wakeup": ("wake_us", "cm_error_2us_mv"),
     "eye": ("eye_mv", "bit_errors", "power_mw"),
 }
 CROSSINGS = ("ss_cold_low", "ff_hot_high", "sf_cold_1v71", "sf_cold_1v89", "sf_hot_1v71", "sf_hot_1v89",

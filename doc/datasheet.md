@@ -5,8 +5,9 @@ travelling-wave IIR filter: a two-stage preamp sums the input into node S, a cen
 lumped LC line of eight sections from S, and two tap cells read the line at node 6 (HF) and at its far end,
 node 8 (LF), and feed their currents back into S. Each loop peaks where its round trip is half a period, so
 together they lift the gain near 2.5 GHz over the 100 MHz gain. The feedback is negative at DC, so the boost
-comes from poles and the filter has no zeros. A 4-bit code on static pins sets each tap's tail current and
-with it that loop's gain. The output stage drives a 100 ohm differential load.
+comes from poles and the filter has no zeros. A 4-bit code on its own pins sets each tap's tail current and
+with it that loop's gain, and the codes may change while data flows. The output stage drives a 100 ohm
+differential load, and a pd pin powers the whole IP down.
 
 ![S21 against tap code](s21_codes.png)
 
@@ -21,6 +22,7 @@ run that the results name, and the layout plot by `layout/plot.py` (`make plot`)
 | outp, outn | output | differential output, 50 ohm back-termination to vdd on each side; DC-coupled into the next stage |
 | lf_code0 to lf_code3 | input | LF tap code, binary, lf_code3 the most significant bit |
 | hf_code0 to hf_code3 | input | HF tap code, binary, hf_code3 the most significant bit |
+| pd | input | power-down, 1.8 V CMOS, high is off |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
@@ -32,7 +34,7 @@ run that the results name, and the layout plot by `layout/plot.py` (`make plot`)
 | Temperature | -20 to 85 C |
 | Input | AC-coupled through series capacitors outside the IP (10 nF in every testbench). The internal divider holds the pins at 0.76 vdd. 400 mVpp differential into the matched 100 ohm load, from an 800 mVpp source behind 100 ohm |
 | Output | DC-coupled into a 100 ohm differential load between outp and outn |
-| Tap-code levels | 1.8 V CMOS, static. A high bit switches in its leg of the tap's tail mirror |
+| Tap-code and pd levels | 1.8 V CMOS. A high code bit switches in its leg of the tap's tail mirror |
 | Tap codes | each code switches in that many unit mirrors of the tap's tail (1, 2, 4 and 8 units a bit), so code 15 is full scale and code 0 turns the tap off |
 
 Each tap's reference comes from the bias core, and the drawn core holds the full-code tail current within 15.2

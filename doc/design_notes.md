@@ -97,3 +97,6 @@ The m3 straps lie further from the gates and tail strips that they cross, and th
 
 ## Power-down fault that the off current could not see
 The first choice of planted fault for the off-current row was the divider's bottom switch left on. In power-down the top switch then isolates the top leg, and the bottom leg pulls vcm down from the keeper's 100 kohm, which we expected to add about 14 uA. The pdoff bench at ff_cold read 5.29 uA against 5.21 uA without the fault (signoff sim, bench pdoff, preamp and bias schematics). The pins' 20 nF of outside coupling hold vcm, so the bottom leg's 43 uA comes out of those capacitors for about 450 us and not from vdd. The top switch left on is the fault that the row sees, since the top leg then charges the same capacitors from vdd through 10 kohm: 44.9 uA at tt and 38.6 uA at ss_cold on the schematics. That current falls to about 5 uA only after some milliseconds, when the pins' common mode has been pulled up near vdd, so the slip would also cost a long wake-up.
+
+## Keeper off the divider at ff_hot_low
+The keeper holds the pins' common mode in power-down, and the wake-up row allows 10 mV between it and the divider's own value. With the divider's top switch at 160/0.15 um, the pins sat 11.1 mV high 2 us after waking at ff_hot_low and 12.2 mV at ff, 85 C, 1.89 V, against 0.4 to 0.7 mV at every other corner (signoff sim, bench wakeup, preamp and bias schematics). The switch sits between vdd and the top leg with about 0.43 V across it in power-down, and at L = 0.15 um it leaks 168 nA at ff, 85 C into the top leg, which the keeper's 76 kohm turns into 11 mV. At L = 0.25 um it leaks 35 pA there and at 0.35 um 9 pA; an hvt device leaked 70 pA but dropped 2.6 mV with pd low at ff_hot_low. We took L = 0.25 um at 240 um (48 fingers of 5 um), which drops 1.1 mV at ss_hot_low with pd low. The pins' error at 2 us is now 0.30 mV at ff_hot_low and 0.26 mV at ff, 85 C, 1.89 V on every drawn block's extraction.

@@ -72,7 +72,7 @@ pd and pdb are 1.8 V CMOS inputs (pd high powers the divider down, pdb its compl
 
 The divider in `circuits/preamp.spice` is written as the series units that are drawn (2 x 21.5 um and 5 x 27.5 um at w = 1.41), so that LVS compares like with like. The total lengths are unchanged, but each unit brings its own contact heads of about 220 ohm. The top leg is 2.8% and the bottom leg 3.5% higher than the single long devices, and vcm moves from 0.7583 to 0.7597 of vdd at tt. The pole capacitors are 9.88 um square instead of 11.5 um, so that each, with the drawn wiring on its node, gives what the 11.5 um capacitor gave the schematic alone (see Extracted wiring). Every other device keeps its schematic line. Magic extracts the resistors as `sky130_fd_pr__res_high_po_5p73` and `_1p41` without a width, and signoff matches them to the schematic's `sky130_fd_pr__res_high_po` at w = 5.73 and 1.41. The kit's models for the two names are the same device, so the extraction simulates as the schematic does.
 
-The switches and the keeper are drawn exactly as the schematic writes them, XSdt as 32 fingers of 5 um and XSdb as 8, each with a dummy finger at either end tied to its source, and the keeper as its 70 separate units. None of them needed a schematic change.
+The switches and the keeper are drawn exactly as the schematic writes them, XSdt as 48 fingers of 5 um at L = 0.25 um and XSdb as 8 fingers of 5 um at 0.15 um, each with a dummy finger at either end tied to its source, and the keeper as its 70 separate units. XSdt was first drawn at L = 0.15 um with 32 fingers; its leakage at ff_hot_low then moved the keeper 11 mV off the divider (see Keeper tracking), and the schematic and the SIZES block were changed together.
 
 ## Checks
 
@@ -90,23 +90,13 @@ The planted fault `termination_unit_open` enters the first termination unit of t
 
 ### Keeper tracking
 
-In power-down the keeper alone sets vcm, so the pins' common mode moves by the difference between the keeper's voltage and the divider's. We ran the extracted preamp with pd low and with pd high at each corner of the specification and at the two crossing corners (plain ngspice with signoff's start-up file, one instance in each state, inputs AC-coupled):
+In power-down the keeper alone sets vcm, so the pins' common mode after a wake-up is off by the difference between the keeper's voltage and the divider's, which the outside coupling capacitors hold for about 150 us. The first drawing, with XSdt at L = 0.15 um, was run with pd low and with pd high at each locked corner and at the two crossing corners (plain ngspice with signoff's start-up file, extracted preamp, inputs AC-coupled). The difference was 0.37 to 0.75 mV at every corner but ff_hot_low, where it was 11.1 mV: XSdt leaked about 0.14 uA into the divider's top leg in power-down, and the keeper's 76 kohm turned that into 11.1 mV. At L = 0.25 um the same switch leaks about 40 pA there, and it drops 1.1 mV with pd low at ss_hot_low.
 
-| Corner | vcm, pd low (V) | vcm, pd high (V) | Difference (mV) |
-|---|---|---|---|
-| tt | 1.36695 | 1.36739 | 0.44 |
-| ss_cold | 1.29853 | 1.29897 | 0.44 |
-| ss_hot | 1.29874 | 1.29943 | 0.70 |
-| ff_cold | 1.43510 | 1.43559 | 0.49 |
-| ss_hot_low | 1.29851 | 1.29925 | 0.75 |
-| ff_cold_high | 1.43535 | 1.43571 | 0.37 |
-| ff_hot_low | 1.29865 | 1.30976 | 11.1 |
-
-The schematic gives the same figures, because the extraction holds no wire resistance and the units are the same devices. With pd low the switches drop a little of vdd in each leg, which accounts for the half millivolt. At ff_hot_low, XSdt leaks about 0.14 uA into the divider's top leg in power-down (dtop sits 1.4 mV above vcm), and the keeper's 76 kohm turns that into 11.1 mV, which is over the 10 mV that the keeper is held to. The layout cannot mend this. The keeper's own ratio follows the divider's at every corner, and the figure rests on XSdt's off-state leakage in the schematic.
+On the present drawing the wake-up bench of the whole circuit gives the pins' common-mode error 2 us after pd falls, on every drawn block's extraction: 0.43 mV at tt, 0.50 mV at ss_hot_low, 0.48 mV at ff_cold, 0.30 mV at ff_hot_low and 0.38 mV at ff_cold_high (signoff sim, bench wakeup, signoff/mamdle.toml and signoff/crossings.toml), and 0.26 mV at ff, 85 C, 1.89 V (make powerdown). The sign-off run of the whole circuit gives it at every corner.
 
 ## Extracted wiring
 
-The wiring inside the preamp adds 1580 fF in all (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice), of which 243 fF came with the keeper, the switches and their wires. At the signal ports and the internal nodes ap and an, on the drawing described here:
+The wiring inside the preamp adds 1613 fF in all with XSdt at its final size (1580 fF with the first XSdt) (`signoff extract signoff/preamp.toml preamp`, build/extracted/preamp.spice), of which 243 fF came with the keeper, the switches and their wires on the first drawing. At the signal ports and the internal nodes ap and an, on the first drawing (the larger XSdt adds only to vdd, dtop and pd, and sp and sn read the same on both):
 
 | Net | Wiring (fF) | Of which to vss (fF) | Largest couplings (fF) |
 |---|---|---|---|
