@@ -11,8 +11,9 @@ xout l8p l8n outp outn ib_out vdd vss output
 xbias ib_pre ib_buf ib_lf ib_hf ib_out pd pdb vdd vss bias
 
 * ESTIMATED WIRE LOADS
-* The preamp, core and output are drawn and extracted, so these are the wires between blocks, at
-* 0.1 fF/um (1 um of metal3 over substrate in the kit's extraction rules), placed as in the floorplan.
+* The preamp, core, output and bias are drawn and extracted, so these are the signal wires between blocks,
+* at 0.1 fF/um (1 um of metal3 over substrate in the kit's extraction rules), placed as in the floorplan.
+* The bias currents, pd and pdb are static and carry no estimate.
 * The preamp abuts the core, and S runs 19 um from the core's S pins to bp and bn in its left channel.
 * The line's near end is taken 30 um from l0p and l0n, node 6 100 um from l6p and l6n, and the far end
 * 100 um from l8p and l8n with 60 um more to the output stage, all on the core's right edge.

@@ -14,8 +14,9 @@ findings and the three cases.
 Revision 4 followed the landing that made the specification whole. Its netlists, benches, records and
 datasheet were read, it was run as CI on a clean clone, and cases it had never run were run. The plan's new
 section on work beyond the specification was then read by one more reviewer with no part in it. The third
-table holds the cases of that round that the drawn preamp and output stage and the run-time work answer;
-the power-down, code-change and datasheet cases of the same round are not built yet.
+table holds the cases of that round that the drawn preamp, output stage and bias, the run-time work, the
+power-down mode and the code-change bench answer. The datasheet cases of the same round (large-signal
+figures and supply rejection) are not built yet.
 
 The last column names the bench, row or recorded run that covers each case. Cases still open in
 ``signoff/pending`` are named as such.
@@ -201,3 +202,43 @@ Round 3, revision 4
      - minor
      - Each comment brought in line with its device: L = 1 um, 0.484 pF, 106 uA, 2.33 mA.
      - Reading of ``circuits/bias.spice``, ``line.spice``, ``tail_dac.spice`` and ``tap.spice``.
+   * - The power-down keeper was sized as if the outside coupling capacitors settled in 1 us, while they
+       charge through the divider's 7.6 kohm in about 150 us, and one series switch would let the other leg
+       pull vcm to a rail.
+     - serious
+     - Keeper of the divider's own res_high_po units in the same ratio (20 units over 50, ten times the
+       divider's resistance, about 4.3 uA), interleaved with the divider's seven units. Both legs switched,
+       a 240/0.25 PMOS at vdd and a 40/0.15 NMOS at vss, each dropping at most 1.2 mV with pd low. The top
+       switch was first 160/0.15 and leaked 0.17 uA at ff, 85 C, which left the pins 11 mV off after a
+       wake-up; at L = 0.25 um it leaks 35 pA there. The headroom bench simulates the switches in place.
+     - Rows ``wakeup`` (pins' common mode within 10 mV), ``divider_switch`` (at most 2 mV) and
+       ``headroom``; the preamp's layout notes (Keeper tracking); design notes (Keeper off the divider at
+       ff_hot_low).
+   * - An eye started at the wake-up would be one 2 us transient at the eye's step, 13 to 27 eye runs long.
+     - serious
+     - A wake-up bench with no data and large steps that prints the tail-current and common-mode errors
+       left at 2 us. An eye bench that starts with the pins' common mode 10 mV low through .ic, the most
+       that the wake-up row allows. One whole wake-up followed by data at tt outside CI.
+     - Rows ``wakeup`` and ``eye_after_wakeup``; ``make powerdown`` (doc/crossings.md, Power-down outside
+       CI).
+   * - The code-step bench was milder than the hazard: 100 ps of skew in one bit order, while 300 ps keeps
+       a binary step at 0 or 15 for 1.5 unit intervals and a full LF step moves S's common mode by about
+       114 mV.
+     - serious
+     - The codestep bench steps the codes and back while PRBS7 runs, with the upper bit up to 400 ps early
+       or late, on each tap and on both together. The recorded sweep found no bit error, so no remedy was
+       built, and its worst case became a row.
+     - ``make codestep`` (doc/crossings.md, Code changes while running); rows ``codestep_errors`` and
+       ``codestep_recovery`` at tt and ff_hot_low.
+   * - The off-current row never met its worst leakage: ff at 85 C and 1.89 V is in no configuration.
+     - serious
+     - Off-current row at every locked corner and at ff_hot_low, from a transient that starts with the
+       circuit running. ff, 85 C, 1.89 V run once outside CI: 5.08 uA, nearly all of it the keeper's, so
+       the tail nodes are not clamped.
+     - Row ``pd_current``; ``make powerdown``; the planted fault ``pd_switch_open``.
+   * - Gain margin was held at 3 of the 256 code pairs.
+     - moderate
+     - The model prints the least gain margin over all 256 pairs at every corner with its pair, and the
+       pair is run on the transistors at the corner where the margin is least.
+     - Model figures ``model_margin_least_db`` and its codes in the datasheet (Model predictions); the loop
+       bench at that pair and corner.

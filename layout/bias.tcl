@@ -40,23 +40,6 @@ source [file join [file dirname [info script]] procs.tcl]
 # bars start further out to keep the m1 under their vias clear of the contact heads.
 set level_first 0.75
 
-# n-tap ring with the n-well inside it, drawn as ring draws the p-tap ring
-proc well_ring {x1 y1 x2 y2} {
-    set o $::origin
-    box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
-        [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
-        rect mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b2 + 0.085}]
-    }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
-        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
-        rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.4}] [expr {$a2 + 0.085}] [expr {$b2 - 0.4}]
-    }
-}
-
 # units of two fingers round one drain strip between source strips, a dummy finger at each end
 proc unit_island {units gate drain source} {
     set gates [list - {*}[lrepeat [expr {2 * $units}] $gate] -]
@@ -446,7 +429,7 @@ for {set r 0} {$r < $core_rows} {incr r} {
 ring $core_right $ring_y0 $right $ring_y1
 ring $left $ring_y1 $right $ring_y2
 foreach {y1 y2} [list $well_y0 $well_y1 $well_y1 $well_y2 $well_y2 $well_y3 $well_y3 $well_y4] {
-    well_ring $left $y1 $right $y2
+    ring $left $y1 $right $y2 n
 }
 
 # OUTPUT

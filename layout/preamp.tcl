@@ -537,24 +537,6 @@ proc switch_lists {nf gate drain source} {
     lappend strips $source
     list $gates $strips
 }
-# n-tap ring in an n-well of its own, with the same metal as ring gives a p-tap ring
-proc tap_ring {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    set o $::origin
-    box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
-        [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
-        rect mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b2 + 0.085}]
-    }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
-        rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
-        rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.4}] [expr {$a2 + 0.085}] [expr {$b2 - 0.4}]
-    }
-}
-
 new_row $switch_yc [expr {[get switch_bot w] / 2}]
 set nmos_x0 [expr {[slot_x 16] - 2 * $switch_pitch}]
 set nmos_left [expr {$nmos_x0 - 1.0}]
@@ -654,7 +636,8 @@ foreach x [list $nmos_left $nmos_right] {
     rect m1 [expr {$x - 0.115}] $array_top [expr {$x + 0.115}] $switch_bottom
 }
 rect m1 [expr {$nmos_left - 0.115}] $switch_top [expr {$nmos_left + 0.115}] $mirror_bottom
-tap_ring $pmos_left $switch_bottom $pmos_right $switch_top
+rect nwell [expr {$pmos_left - 0.4}] [expr {$switch_bottom - 0.4}] [expr {$pmos_right + 0.4}] [expr {$switch_top + 0.4}]
+ring $pmos_left $switch_bottom $pmos_right $switch_top n
 pin vss m1 [expr {$mirror_left + 1.0}] $mirror_bottom
 
 # OUTPUT

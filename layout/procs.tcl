@@ -209,12 +209,14 @@ proc vss_strap {y1 y2 x1 x2} {
     foreach x [list $x1 $x2] {via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2}
 }
 
-proc ring {x1 y1 x2 y2} {
+# guard ring of p-taps, or of n-taps with tap n (the n-well under the devices is the caller's)
+proc ring {x1 y1 x2 y2 {tap p}} {
     set o $::origin
     box values [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]] \
         [um [expr {($x1 + $x2) / 2 + $o}]] [um [expr {($y1 + $y2) / 2 + $o}]]
+    lassign [dict get {p {psd psc psub} n {nsd nsc nwell}} $tap] diff contact sub
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+        [dict merge $sky130::ruleset [list plus_diff_type $diff plus_contact_type $contact sub_type $sub]]
     foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
         rect m1 [expr {$a1 - 0.115}] [expr {$b1 - 0.115}] [expr {$a2 + 0.115}] [expr {$b2 + 0.115}]
         rect mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b2 + 0.085}]

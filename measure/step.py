@@ -7,7 +7,7 @@ HOLD = 0.2  # share of the record that must lie inside the band
 STILL = 0.2  # drift allowed over that share, against the band's half width
 
 
-def _record(t, y):
+def record(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape or t.size < 2:
@@ -22,7 +22,7 @@ def _tail_start(t):
 
 
 def tail_mean(t, y):
-    t, y = _record(t, y)
+    t, y = record(t, y)
 
     # Weight by time because the simulator step is far from uniform.
     start = _tail_start(t)
@@ -33,7 +33,7 @@ def tail_mean(t, y):
 
 
 def settling_time(t, y, t_step, tol=0.01, initial=None):
-    t, y = _record(t, y)
+    t, y = record(t, y)
     final = tail_mean(t, y)
 
     if initial is None:
@@ -72,7 +72,7 @@ def settling_time(t, y, t_step, tol=0.01, initial=None):
 
 
 def midpoint(t, x):
-    t, x = _record(t, x)
+    t, x = record(t, x)
     half = (x[0] + x[-1]) / 2
     if x[0] == x[-1]:
         raise MeasureError("waveform ends where it starts, so it has no midpoint")

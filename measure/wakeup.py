@@ -1,26 +1,16 @@
 import numpy as np
 
 from measure.raw import MeasureError
-from measure.step import HOLD, STILL, midpoint, tail_mean
+from measure.step import HOLD, STILL, midpoint, record, tail_mean
 
 TAIL_TOL = 0.01     # share of its final value within which each tail current has woken
 CM_TOL = 0.010      # V, pins' common mode from its normal value
 AWAKE = 10.0        # a tail's final current over its current in power-down, at least
 
 
-def _record(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MeasureError("time and signal must be matching vectors of two or more points")
-    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
-        raise MeasureError("time must ascend")
-    return t, y
-
-
 def wake_instant(t, pd):
     """Time at which pd falls through its midpoint."""
-    t, pd = _record(t, pd)
+    t, pd = record(t, pd)
     if not pd[0] > pd[-1]:
         raise MeasureError("pd does not fall, so there is no wake-up in the record")
     return midpoint(t, pd)
@@ -32,7 +22,7 @@ def band_time(t, y, target, half_width, t_wake):
     The last HOLD of the record must lie inside the band and be still, so that a record too short to show
     the end is an error rather than a figure.
     """
-    t, y = _record(t, y)
+    t, y = record(t, y)
     if not half_width > 0:
         raise MeasureError("the band must have a positive width")
     if not t[0] < t_wake < t[-1]:
@@ -56,7 +46,7 @@ def band_time(t, y, target, half_width, t_wake):
 
 def tail_wake(t, current, t_wake, tol=TAIL_TOL):
     """(wake time after t_wake, final current) of one tail; its final value is the record's tail mean."""
-    t, current = _record(t, current)
+    t, current = record(t, current)
     final = tail_mean(t, current)
     asleep = np.interp(t_wake, t, current)
     if not final > 0 or abs(asleep) * AWAKE > final:

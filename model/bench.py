@@ -123,7 +123,7 @@ def figures(folder, splits=()):
     out += [("model_margin_both_db", margin(full)), ("model_margin_lf_db", margin(terms(blocks, FULL, 0))),
             ("model_margin_hf_db", margin(terms(blocks, 0, FULL)))]
     pairs = np.array([[terms(blocks, lf, hf).s21() for hf in CODES] for lf in CODES])
-    least, least_lf, least_hf, margins = least_margin(blocks)
+    least, least_lf, least_hf, margins = least_margin(lambda lf, hf: terms(blocks, lf, hf))
     out += [("model_margin_least_db", least), ("model_margin_least_lf_code", least_lf),
             ("model_margin_least_hf_code", least_hf)]
 

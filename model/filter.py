@@ -143,8 +143,10 @@ def margin(t):
     return loop.gain_margin(t.frequency, t.return_ratio(), f_max=F_MAX)
 
 
-def least_margin(blocks):
+def least_margin(pair_terms):
     """(least gain margin in dB, LF code, HF code) over every code pair, and the margins as a 16 x 16 array.
+
+    pair_terms(lf, hf) gives the loop terms at one pair.
 
     A pair whose loop never reaches -180 degrees below F_MAX has no gain margin to lose; it reads as
     infinite and cannot be the least.
@@ -152,7 +154,7 @@ def least_margin(blocks):
     margins = np.full((len(CODES), len(CODES)), np.inf)
     for lf in CODES:
         for hf in CODES:
-            t = terms(blocks, lf, hf)
+            t = pair_terms(lf, hf)
             found = [-gain for f_cross, gain in loop.crossings(t.frequency, t.return_ratio()) if f_cross <= F_MAX]
             if found:
                 margins[lf, hf] = min(found)

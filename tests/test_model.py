@@ -8,7 +8,7 @@ from measure.prbs import prbs7
 from measure.raw import MeasureError
 from model import bench, eye
 from model.testbenches import ModelError, run
-from model.filter import F_REF, Terms, boost, margin, split
+from model.filter import F_REF, Terms, boost, least_margin, margin, split
 
 DELAY = 200e-12   # s, round trip of the ideal loop
 GAIN = 0.5
@@ -55,6 +55,32 @@ def test_doubled_gain_fails_the_known_answer():
 
 def test_swapped_loop_sign_fails_the_known_answer():
     assert not agrees(ideal_loop(sign=-1.0))
+
+
+# EVERY CODE PAIR
+
+def pair_loop(worst_lf, worst_hf):
+    """Loop terms whose gain is greatest at one pair and zero where both codes are 0."""
+    def pair_terms(lf, hf):
+        if lf == hf == 0:
+            return ideal_loop(gain=0.0)
+        return ideal_loop(gain=GAIN * (1 - ((lf - worst_lf) ** 2 + (hf - worst_hf) ** 2) / 900))
+    return pair_terms
+
+
+@pytest.mark.parametrize("worst", [(9, 4), (4, 9)])
+def test_least_margin_finds_the_pair(worst):
+    least, lf, hf, margins = least_margin(pair_loop(*worst))
+    assert (lf, hf) == worst
+    assert least == pytest.approx(-20 * np.log10(GAIN), abs=0.01)
+    assert margins.shape == (16, 16)
+    assert np.isinf(margins[0, 0])
+    assert margins[15, 15] > least + 1
+
+
+def test_no_loop_anywhere_has_no_least_margin():
+    with pytest.raises(ModelError, match="no code pair"):
+        least_margin(lambda lf, hf: ideal_loop(gain=0.0))
 
 
 # LARGE SIGNAL

@@ -100,3 +100,6 @@ The first choice of planted fault for the off-current row was the divider's bott
 
 ## Keeper off the divider at ff_hot_low
 The keeper holds the pins' common mode in power-down, and the wake-up row allows 10 mV between it and the divider's own value. With the divider's top switch at 160/0.15 um, the pins sat 11.1 mV high 2 us after waking at ff_hot_low and 12.2 mV at ff, 85 C, 1.89 V, against 0.4 to 0.7 mV at every other corner (signoff sim, bench wakeup, preamp and bias schematics). The switch sits between vdd and the top leg with about 0.43 V across it in power-down, and at L = 0.15 um it leaks 168 nA at ff, 85 C into the top leg, which the keeper's 76 kohm turns into 11 mV. At L = 0.25 um it leaks 35 pA there and at 0.35 um 9 pA; an hvt device leaked 70 pA but dropped 2.6 mV with pd low at ff_hot_low. We took L = 0.25 um at 240 um (48 fingers of 5 um), which drops 1.1 mV at ss_hot_low with pd low. The pins' error at 2 us is now 0.30 mV at ff_hot_low and 0.26 mV at ff, 85 C, 1.89 V on every drawn block's extraction.
+
+## PMOS rows in the shared layout procedures
+The shared procedures of layout/procs.tcl were written for NMOS rows. Drawing the bias, two of their habits showed. A size written without a decimal point (l 1, w 1) is halved as an integer in Tcl, which gave a finger pitch of 0.29 um at l = 1 and gate contacts shorted to their strips at w = 1, so every size in the SIZES blocks keeps its decimal point. The kit's PMOS generator places its gate contacts 45 nm further from the channel than the NMOS one, so the gate bars that the procedures draw at the NMOS distance left m1 notches under their vias (DRC). The bias starts its gate bars 0.05 um further out, and the preamp fills the stubs of its PMOS switch to the contact's width.
