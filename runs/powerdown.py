@@ -26,17 +26,26 @@ SIM_MINUTES = 240
 def main(argv=None):
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("-j", type=int, default=3, help="ngspice runs at a time")
+    parser.add_argument("--collect", action="store_true", help="run nothing; write the section from the runs in build/powerdown")
     options = parser.parse_args(argv)
+
+    if not options.collect:
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "circuit.txt").write_text(records.circuit_identity())
+    # A collected table names the circuit that the runs were made on, not the one checked out now
+    if not (OUT / "circuit.txt").is_file():
+        raise RunError(f"{OUT}/circuit.txt is missing, so the circuit of these runs is unknown")
+    identity = (OUT / "circuit.txt").read_text().strip()
 
     values, failures = {}, []
     for bench, corner, names in RUNS:
         out = OUT / bench
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(options.j),
-                   "--out", str(out.relative_to(ROOT))]
-        print("powerdown: " + " ".join(command), flush=True)
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_MINUTES * 60)
-        (OUT / f"{bench}.log").parent.mkdir(parents=True, exist_ok=True)
-        (OUT / f"{bench}.log").write_text(result.stdout + result.stderr + f"\nsignoff sim exited with {result.returncode}\n")
+        if not options.collect:
+            command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(options.j),
+                       "--out", str(out.relative_to(ROOT))]
+            print("powerdown: " + " ".join(command), flush=True)
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_MINUTES * 60)
+            (OUT / f"{bench}.log").write_text(result.stdout + result.stderr + f"\nsignoff sim exited with {result.returncode}\n")
         try:
             values[bench] = records.check_figures(out / "spec" / bench / corner, names)
             values[bench, "netlists"] = records.netlist_kind(out)
@@ -45,7 +54,7 @@ def main(argv=None):
 
     corner = records.corners(ROOT / CONFIG)["ff_hot_1v89"]
     lines = [
-        f"Runs: signoff sim {CONFIG} with each bench below at its corner, on {records.circuit_identity()}. "
+        f"Runs: signoff sim {CONFIG} with each bench below at its corner, on {identity}. "
         f"The off current and the wake-up are run at ff_hot_1v89 ({records.corner_words(corner)}), where leakage "
         "is highest and no configuration of CI goes. The wake-up with data runs at tt: pd falls at 100 ns, the "
         "input stays at its mean level for 2 us after that, and PRBS7 at 5 Gb/s then runs through the bench "

@@ -28,7 +28,7 @@ DC-coupled into a 100 ohm differential load. The tap codes and pd take 1.8 V CMO
 | inp, inn | input | differential input, 50 ohm a side to the internal common mode; AC-coupled outside the IP |
 | outp, outn | output | differential output, 50 ohm a side to vdd; DC-coupled into 100 ohm |
 | lf_code0 to lf_code3, hf_code0 to hf_code3 | input | tap codes, binary, code3 the most significant bit |
-| pd | input | power-down, high is off |
+| pd | input | power-down, high is off; driven, no internal pull |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 With pd high the IP draws at most 20 uA (row pd_current): the bias core and its start-up are off, every
@@ -115,8 +115,8 @@ machine the same runs come to about 24 minutes of simulation.
 A Python model of the filter (`model/`) takes every block's small-signal admittance, its static transfer
 curve and its .noise from block testbenches that the `model` bench runs at each corner, on the same netlists
 as the whole circuit. It reads like its loop equation, S = A_pre x / (1 + a_LF + a_HF + a_Cgd), and predicts
-S21 at every pair of tap codes, the gain margin, PRBS15 eyes at 5 and 6 Gb/s with the blocks' limiting in
-place, and an input-referred noise estimate. doc/model.md describes it and keeps its error budget over the
+S21 at every pair of tap codes, the gain margin with the least over all 256 code pairs, PRBS15 eyes at 5 and
+6 Gb/s with the blocks' limiting in place, and an input-referred noise estimate. doc/model.md describes it and keeps its error budget over the
 corners.
 
 ## Running it

@@ -22,7 +22,7 @@ run that the results name, and the layout plot by `layout/plot.py` (`make plot`)
 | outp, outn | output | differential output, 50 ohm back-termination to vdd on each side; DC-coupled into the next stage |
 | lf_code0 to lf_code3 | input | LF tap code, binary, lf_code3 the most significant bit |
 | hf_code0 to hf_code3 | input | HF tap code, binary, hf_code3 the most significant bit |
-| pd | input | power-down, 1.8 V CMOS, high is off |
+| pd | input | power-down, 1.8 V CMOS, high is off; it has no internal pull and must be driven |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
