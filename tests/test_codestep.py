@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -299,7 +300,9 @@ def test_case_deck_sets_codes_skew_and_order():
 
 def test_case_deck_without_its_parameters_refused():
     runner = _runner()
-    deck = runner.DECK.read_text().replace(".param skew=0 order=1\n", "")
+    text = runner.DECK.read_text()
+    deck = re.sub(r"^\.param skew=\S+ order=\S+\n", "", text, flags=re.MULTILINE)
+    assert deck != text
     with pytest.raises(runner.RunError, match="not one"):
         runner.case_deck(deck, "lf_7_8", 100, "first")
 
