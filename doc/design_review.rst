@@ -211,6 +211,7 @@ Round 3, revision 4
        a 240/0.25 PMOS at vdd and a 40/0.15 NMOS at vss, each dropping at most 1.2 mV with pd low. The top
        switch was first 160/0.15 and leaked 0.17 uA at ff, 85 C, which left the pins 11 mV off after a
        wake-up; at L = 0.25 um it leaks 35 pA there. The headroom bench simulates the switches in place.
+       In the CI run of eafd0e9 the pins are at most 0.50 mV off 2 us after waking.
      - Rows ``wakeup`` (pins' common mode within 10 mV), ``divider_switch`` (at most 2 mV) and
        ``headroom``; the preamp's layout notes (Keeper tracking); design notes (Keeper off the divider at
        ff_hot_low).
@@ -226,19 +227,22 @@ Round 3, revision 4
        114 mV.
      - serious
      - The codestep bench steps the codes and back while PRBS7 runs, with the upper bit up to 400 ps early
-       or late, on each tap and on both together. The recorded sweep found no bit error, so no remedy was
-       built, and its worst case became a row.
+       or late, on each tap and on both together. The recorded sweep of 90 runs found no bit error and at
+       most 17 bits of recovery, so no remedy was built, and its worst case (both taps 15 to 0, upper bits
+       100 ps ahead) became a row: 6 bits at tt and 17 at ff_hot_low in the CI run of eafd0e9.
      - ``make codestep`` (doc/crossings.md, Code changes while running); rows ``codestep_errors`` and
        ``codestep_recovery`` at tt and ff_hot_low.
    * - The off-current row never met its worst leakage: ff at 85 C and 1.89 V is in no configuration.
      - serious
      - Off-current row at every locked corner and at ff_hot_low, from a transient that starts with the
-       circuit running. ff, 85 C, 1.89 V run once outside CI: 5.08 uA, nearly all of it the keeper's, so
-       the tail nodes are not clamped.
+       circuit running: 3.5 to 5.2 uA over the locked corners and ff_hot_low in the CI run of eafd0e9. ff,
+       85 C, 1.89 V run once outside CI: 5.08 uA, nearly all of it the keeper's, so the tail nodes are not
+       clamped.
      - Row ``pd_current``; ``make powerdown``; the planted fault ``pd_switch_open``.
    * - Gain margin was held at 3 of the 256 code pairs.
      - moderate
-     - The model prints the least gain margin over all 256 pairs at every corner with its pair, and the
-       pair is run on the transistors at the corner where the margin is least.
-     - Model figures ``model_margin_least_db`` and its codes in the datasheet (Model predictions); the loop
-       bench at that pair and corner.
+     - The model prints the least gain margin over all 256 pairs at every corner with its pair. It is at
+       (15, 15) at every corner, least at ff_cold_high with 4.17 dB, where the loop bench reads 4.12 dB on
+       the transistors (CI run of eafd0e9).
+     - Model figures ``model_margin_least_db`` and its codes in the datasheet (Model predictions); row
+       ``gain_margin_both`` at ff_cold_high.
