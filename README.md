@@ -118,10 +118,12 @@ sweep are recorded in doc/crossings.md.
 That CI run spent 4648 s in ngspice summed over its 159 runs (`make runtime`, on this 8-core machine). The
 power-down, wake-up, code-change and eye-after-wake-up benches, the bias's own configuration and the new fault
 took 783 s of it. The benches of the previous release took 3865 s, against 2879 s in the CI run of 477e580
-on a machine of the same kind, with the bias now extracted in each of them. 562b893's CI came to about 16,900 s on a machine
-of the same kind, scaled bench by bench from both commits run side by side at tt for the previous release
-(that side-by-side was not repeated), so this one takes about 28% of its ngspice time, inside the plan's third.
-On a 2-core machine the same runs come to about 39 minutes of simulation.
+on a machine of the same kind, with the bias now extracted in each of them. Every bench was also run once at
+tt on 709ce69 and on 562b893 side by side on this machine (four runs of each at a time): the eye took 109 s
+against 649 s, the 6 Gb/s eye 93 s against 548 s, the step 27 s against 125 s and the model 85 s against
+146 s. Scaling each bench's sum in this CI run by its own ratio puts 562b893's CI at about 17,600 s, so this
+one takes 26% of its ngspice time, inside the plan's third (the benches that 562b893 lacks are counted in
+full on this side only). On a 2-core machine the same runs come to about 39 minutes of simulation.
 
 ## Model
 
