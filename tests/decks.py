@@ -59,6 +59,17 @@ OVERDRIVE_SWITCH = 381
 OVERDRIVE_BITS = 762
 
 
+def nrz(levels, period, samples, delay_bits):
+    """Times and voltage of NRZ bit levels with linear edges a fifth of a bit long, delayed delay_bits."""
+    t = np.arange(len(levels) * samples) * period / samples
+    position = t / period - delay_bits
+    index = np.floor(position).astype(int)
+    ramp = np.clip((position - index) / 0.2, 0, 1)
+    current = levels[np.clip(index, 0, len(levels) - 1)]
+    previous = levels[np.clip(index - 1, 0, len(levels) - 1)]
+    return t, previous + (current - previous) * ramp
+
+
 def peak_response(freq):
     x = np.asarray(freq) / PEAK_F0
     return 1 / (1 - x * x + 1j * x / PEAK_Q)
