@@ -19,7 +19,7 @@ LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
 SCHEMATIC_core := circuits/core.spice circuits/buffer.spice circuits/tap.spice circuits/tail_dac.spice
 
-.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive codestep powerdown current-density noise-budget model-budget touchstone datasheet clean
+.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive codestep powerdown current-density channel-range pad noise-budget model-budget touchstone datasheet clean
 
 all: build test
 
@@ -97,8 +97,14 @@ codestep: build
 powerdown: build
 	$(PYTHON) runs/powerdown.py -j $(RUNJOBS)
 
+channel-range: build
+	$(PYTHON) runs/channel_range.py -j $(RUNJOBS)
+
 current-density: build
 	$(PYTHON) runs/current_density.py
+
+pad: build
+	$(PYTHON) runs/pad.py
 
 noise-budget: build
 	$(PYTHON) runs/noise_budget.py

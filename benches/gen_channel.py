@@ -1,3 +1,4 @@
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -45,64 +46,78 @@ def _fit_branches(corners, exponent):
     return [_significant(height) for height in heights]
 
 
-# PER SECTION
-section_delay = DELAY / SECTIONS
-inductance = IMPEDANCE * section_delay
-capacitance = section_delay / IMPEDANCE
-dc_resistance = DC_RESISTANCE / SECTIONS
+@dataclass(frozen=True)
+class Line:
+    """One side of the channel, per pi section, for a loss at LOSS_FREQUENCY that keeps the bench channel's shape."""
+    loss: float
+    dc_resistance: float
+    series_inductance: float
+    shunt_capacitance: float
+    skin_branches: tuple
+    dielectric_branches: tuple
 
-# Low-loss line, alpha = R / 2 Z0 + G Z0 / 2 nepers, both at LOSS_FREQUENCY
-dielectric_conductance = 2 / IMPEDANCE * DIELECTRIC_LOSS_DB / NEPER_DB / SECTIONS
-skin_resistance = 2 * IMPEDANCE * (LOSS_DB - DIELECTRIC_LOSS_DB) / NEPER_DB / SECTIONS - dc_resistance
+    def skin_impedance(self, frequency):
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return sum((resistance * omega * branch_inductance / (resistance + omega * branch_inductance)
+                    for resistance, branch_inductance in self.skin_branches), np.zeros_like(omega))
 
-# Skin effect, R = Rdc + sum of R_i || L_i, with corner R_i / L_i, grows as sqrt(f)
-skin_branches = []
-for corner, height in zip(SKIN_CORNERS, _fit_branches(SKIN_CORNERS, 0.5)):
-    resistance = _significant(height * skin_resistance, 6)
-    skin_branches.append((resistance, resistance / (2 * np.pi * corner)))
+    def dielectric_admittance(self, frequency):
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return sum((omega * branch_capacitance / (1 + omega * resistance * branch_capacitance)
+                    for resistance, branch_capacitance in self.dielectric_branches), np.zeros_like(omega))
 
-# Dielectric, G = sum of R_i + C_i in shunt, with corner 1 / R_i C_i, grows as f
-dielectric_branches = []
-for corner, height in zip(DIELECTRIC_CORNERS, _fit_branches(DIELECTRIC_CORNERS, 1.0)):
-    resistance = _significant(1 / (height * dielectric_conductance), 6)
-    dielectric_branches.append((resistance, 1 / (2 * np.pi * corner * resistance)))
+    def series_impedance(self, frequency):
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.dc_resistance + omega * self.series_inductance + self.skin_impedance(frequency)
 
-
-def skin_impedance(frequency):
-    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return sum(resistance * omega * branch_inductance / (resistance + omega * branch_inductance)
-               for resistance, branch_inductance in skin_branches)
-
-
-def dielectric_admittance(frequency):
-    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return sum(omega * branch_capacitance / (1 + omega * resistance * branch_capacitance)
-               for resistance, branch_capacitance in dielectric_branches)
+    def shunt_admittance(self, frequency):
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return omega * self.shunt_capacitance + self.dielectric_admittance(frequency)
 
 
-# The branches carry their own reactance, so the plain L and C are trimmed to hold 50 ohm and
-# the section delay at LOSS_FREQUENCY.
-_omega = 2 * np.pi * LOSS_FREQUENCY
-series_inductance = _significant(inductance - skin_impedance(LOSS_FREQUENCY).imag / _omega, 6)
-shunt_capacitance = _significant(capacitance - dielectric_admittance(LOSS_FREQUENCY).imag / _omega, 6)
+def line(loss=LOSS_DB):
+    """The bench channel with every loss term scaled by loss / LOSS_DB; 0 dB is the lossless line."""
+    scale = loss / LOSS_DB
+    section_delay = DELAY / SECTIONS
+    inductance = IMPEDANCE * section_delay
+    capacitance = section_delay / IMPEDANCE
+    dc_resistance = DC_RESISTANCE / SECTIONS * scale
+
+    # Low-loss line, alpha = R / 2 Z0 + G Z0 / 2 nepers, both at LOSS_FREQUENCY
+    dielectric_conductance = 2 / IMPEDANCE * DIELECTRIC_LOSS_DB * scale / NEPER_DB / SECTIONS
+    skin_resistance = 2 * IMPEDANCE * (LOSS_DB - DIELECTRIC_LOSS_DB) * scale / NEPER_DB / SECTIONS - dc_resistance
+
+    # Skin effect, R = Rdc + sum of R_i || L_i, with corner R_i / L_i, grows as sqrt(f)
+    skin_branches = []
+    dielectric_branches = []
+    if scale > 0:
+        for corner, height in zip(SKIN_CORNERS, _fit_branches(SKIN_CORNERS, 0.5)):
+            resistance = _significant(height * skin_resistance, 6)
+            skin_branches.append((resistance, resistance / (2 * np.pi * corner)))
+
+        # Dielectric, G = sum of R_i + C_i in shunt, with corner 1 / R_i C_i, grows as f
+        for corner, height in zip(DIELECTRIC_CORNERS, _fit_branches(DIELECTRIC_CORNERS, 1.0)):
+            resistance = _significant(1 / (height * dielectric_conductance), 6)
+            dielectric_branches.append((resistance, 1 / (2 * np.pi * corner * resistance)))
+
+    # The branches carry their own reactance, so the plain L and C are trimmed to hold 50 ohm and
+    # the section delay at LOSS_FREQUENCY.
+    bare = Line(loss, dc_resistance, 0.0, 0.0, tuple(skin_branches), tuple(dielectric_branches))
+    omega = 2 * np.pi * LOSS_FREQUENCY
+    return replace(bare,
+                   series_inductance=_significant(inductance - bare.skin_impedance(LOSS_FREQUENCY).imag / omega, 6),
+                   shunt_capacitance=_significant(capacitance - bare.dielectric_admittance(LOSS_FREQUENCY).imag / omega, 6))
+
+
+BENCH = line()
 
 
 # ANALYSIS
-def series_impedance(frequency):
-    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return dc_resistance + omega * series_inductance + skin_impedance(frequency)
-
-
-def shunt_admittance(frequency):
-    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return omega * shunt_capacitance + dielectric_admittance(frequency)
-
-
-def abcd(frequency):
+def abcd(frequency, side=BENCH):
     """ABCD of one side, SECTIONS pi sections with half the shunt at each end."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    impedance = series_impedance(frequency)
-    half = shunt_admittance(frequency) / 2
+    impedance = side.series_impedance(frequency)
+    half = side.shunt_admittance(frequency) / 2
 
     section = np.empty((frequency.size, 2, 2), dtype=complex)
     section[:, 0, 0] = 1 + impedance * half
@@ -112,30 +127,30 @@ def abcd(frequency):
     return np.linalg.matrix_power(section, SECTIONS)
 
 
-def differential_s21(frequency, termination=IMPEDANCE):
+def differential_s21(frequency, termination=IMPEDANCE, side=BENCH):
     """Sdd21 between 2 * termination differential ports.
 
     The two sides are identical and uncoupled, so the differential mode sees one side
     between single-ended terminations of half the differential value.
     """
-    matrix = abcd(frequency)
+    matrix = abcd(frequency, side)
     a, b, c, d = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
     return 2 / (a + b / termination + c * termination + d)
 
 
-def loss_db(frequency):
-    return -20 * np.log10(np.abs(differential_s21(frequency)))
+def loss_db(frequency, side=BENCH):
+    return -20 * np.log10(np.abs(differential_s21(frequency, side=side)))
 
 
-def input_impedance(frequency, load=IMPEDANCE):
+def input_impedance(frequency, load=IMPEDANCE, side=BENCH):
     """Differential input impedance with each output side loaded by load."""
-    matrix = abcd(frequency)
+    matrix = abcd(frequency, side)
     a, b, c, d = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
     return 2 * (a * load + b) / (c * load + d)
 
 
-def group_delay(frequency, step=1e6):
-    phase = np.unwrap(np.angle(differential_s21([frequency - step, frequency + step])))
+def group_delay(frequency, step=1e6, side=BENCH):
+    phase = np.unwrap(np.angle(differential_s21([frequency - step, frequency + step], side=side)))
     return -(phase[1] - phase[0]) / (2 * np.pi * 2 * step)
 
 
@@ -144,11 +159,11 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def spice_lines():
+def spice_lines(shape=BENCH, rebuild="python3 benches/gen_channel.py"):
     lines = [
-        "* Generated by benches/gen_channel.py, do not edit. Run python3 benches/gen_channel.py to rebuild.",
-        f"* Bench channel, 2 x {IMPEDANCE:g} ohm uncoupled, {LOSS_DB:g} dB at {LOSS_FREQUENCY / 1e9:g} GHz,"
-        f" {SECTIONS} pi sections of {section_delay * 1e12:g} ps",
+        f"* Generated by benches/gen_channel.py, do not edit. Run {rebuild} to rebuild.",
+        f"* Bench channel, 2 x {IMPEDANCE:g} ohm uncoupled, {shape.loss:g} dB at {LOSS_FREQUENCY / 1e9:g} GHz,"
+        f" {SECTIONS} pi sections of {DELAY / SECTIONS * 1e12:g} ps",
         "",
         ".subckt channel inp inn outp outn",
     ]
@@ -167,8 +182,8 @@ def spice_lines():
             weight = 0.5 if index in (0, SECTIONS) else 1.0
 
             # Shunt at the node
-            lines.append(f"c{side}{index} {here} 0 {_value(shunt_capacitance * weight)}")
-            for branch, (resistance, branch_capacitance) in enumerate(dielectric_branches, 1):
+            lines.append(f"c{side}{index} {here} 0 {_value(shape.shunt_capacitance * weight)}")
+            for branch, (resistance, branch_capacitance) in enumerate(shape.dielectric_branches, 1):
                 inner = f"{side}{index}g{branch}"
                 lines.append(f"r{side}{index}g{branch} {here} {inner} {_value(resistance / weight)}")
                 lines.append(f"c{side}{index}g{branch} {inner} 0 {_value(branch_capacitance * weight)}")
@@ -178,11 +193,11 @@ def spice_lines():
 
             # Series to the next node
             chain = [here, f"{side}{index}r", f"{side}{index}l"]
-            chain += [f"{side}{index}s{step}" for step in range(1, len(skin_branches))]
+            chain += [f"{side}{index}s{step}" for step in range(1, len(shape.skin_branches))]
             chain.append(node(index + 1))
-            lines.append(f"r{side}{index} {chain[0]} {chain[1]} {_value(dc_resistance)}")
-            lines.append(f"l{side}{index} {chain[1]} {chain[2]} {_value(series_inductance)}")
-            for branch, (resistance, branch_inductance) in enumerate(skin_branches, 1):
+            lines.append(f"r{side}{index} {chain[0]} {chain[1]} {_value(shape.dc_resistance)}")
+            lines.append(f"l{side}{index} {chain[1]} {chain[2]} {_value(shape.series_inductance)}")
+            for branch, (resistance, branch_inductance) in enumerate(shape.skin_branches, 1):
                 start, end = chain[branch + 1], chain[branch + 2]
                 lines.append(f"r{side}{index}s{branch} {start} {end} {_value(resistance)}")
                 lines.append(f"l{side}{index}s{branch} {start} {end} {_value(branch_inductance)}")
@@ -191,8 +206,8 @@ def spice_lines():
     return lines
 
 
-def write_spice(path=SPICE_PATH):
-    Path(path).write_text("\n".join(spice_lines()) + "\n")
+def write_spice(path=SPICE_PATH, shape=BENCH, rebuild="python3 benches/gen_channel.py"):
+    Path(path).write_text("\n".join(spice_lines(shape, rebuild)) + "\n")
 
 
 if __name__ == "__main__":

@@ -32,6 +32,13 @@ ac dec 100 10meg 2.5g
 let ipin = (v(srcp)-v(cp))/50
 let zin = (v(inp)-v(inn))/ipin
 let s11 = db((zin-100)/(zin+100))
-meas ac s11_db max s11 from=10meg to=2.5g
+meas ac s11_sweep_db max s11 from=10meg to=2.5g
+* the sweep stops one step short of 2.5 GHz, so the band's edge takes a point of its own
+ac lin 1 2.5g 2.5g
+let ipin = (v(srcp)-v(cp))/50
+let zin = (v(inp)-v(inn))/ipin
+let s11_2g5_db = db((zin-100)/(zin+100))
+let s11_db = (s11_2g5_db + ac1.s11_sweep_db + abs(s11_2g5_db - ac1.s11_sweep_db))/2
+print s11_2g5_db s11_db
 .endc
 .end

@@ -1,10 +1,11 @@
 import argparse
+import csv
 import math
 import os
 import sys
 from pathlib import Path
 
-from measure import ac, codestep, eye, headroom, loop, step, wakeup
+from measure import ac, codestep, eye, headroom, largesig, loop, step, wakeup
 from measure import raw as rawfile
 from measure.prbs import prbs7
 from measure.raw import MeasureError, read
@@ -192,10 +193,61 @@ def bench_headroom(folder, options):
     return [("headroom_mv", overall * 1e3)] + [(f"headroom_{group}_mv", value * 1e3) for group, value in sorted(groups.items())]
 
 
+LARGESIG_LOW = 200e6  # Hz
+LARGESIG_SETTLE = 4e-9  # s from each level's start to the first period read
+LARGESIG_SMALLEST = 10e-3  # Vpp, the most that the smallest sine may be
+LARGESIG_AGREEMENT = 0.1  # dB between the smallest sine's gain and the AC gain
+LARGESIG_COMPRESSION = 1.0  # dB
+
+
+def _single(path, trace, name):
+    values = trace[name].real
+    if values.max() - values.min() > 1e-9 * abs(values[0]):
+        raise MeasureError(f"{path}: {name} is not constant")
+    return float(values[0])
+
+
+def bench_largesig(folder, options):
+    ac_path = folder / "largesig_ac.raw"
+    response = read(ac_path, ["frequency", "s21"])
+    peak_hz = _checked(ac_path, largesig.peak, response["frequency"], response["s21"])
+
+    # The CSV is written before the small-signal check and the 1 dB points, so that a failed run keeps its curves
+    sweeps = {}
+    for label, run, expected in (("200mhz", "low", LARGESIG_LOW), ("peak", "peak", peak_hz)):
+        path = folder / f"largesig_{run}.raw"
+        trace = read(path, ["time", "vout", "emf", "freq"])
+        frequency = _single(path, trace, "freq")
+        if abs(frequency - expected) > 1e-6 * expected:
+            raise MeasureError(f"{path}: the sine runs at {frequency / 1e9:.4g} GHz, not {expected / 1e9:.4g} GHz")
+        reference = _checked(ac_path, largesig.ac_gain_db, response["frequency"], response["s21"], frequency)
+        swings = _checked(path, largesig.stepped_sine, trace["time"], trace["emf"], trace["vout"], frequency,
+                          LARGESIG_SETTLE)
+        sweeps[label] = (path, frequency, reference, *_checked(path, largesig.curve, *swings))
+
+    with open(folder / "largesig.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["frequency_ghz", "input_mvpp", "output_mvpp", "gain_db", "ac_gain_db"])
+        for _, frequency, reference, amplitude_in, amplitude_out, gain_db in sweeps.values():
+            for swing_in, swing_out, gain in zip(amplitude_in, amplitude_out, gain_db):
+                writer.writerow([f"{frequency / 1e9:.6g}", f"{swing_in * 1e3:.4g}", f"{swing_out * 1e3:.5g}",
+                                 f"{gain:.4f}", f"{reference:.4f}"])
+
+    figures = [("peak_ghz", peak_hz / 1e9)]
+    for label, (path, frequency, reference, amplitude_in, amplitude_out, _) in sweeps.items():
+        found = _checked(path, largesig.compression, amplitude_in, amplitude_out, reference, LARGESIG_SMALLEST,
+                         LARGESIG_AGREEMENT, LARGESIG_COMPRESSION)
+        figures += [(f"ac_{label}_db", reference), (f"smallest_{label}_db", found.smallest_db),
+                    (f"offset_{label}_db", found.smallest_db - reference),
+                    (f"in_1db_{label}_mvpp", found.point_in * 1e3), (f"out_1db_{label}_mvpp", found.point_out * 1e3)]
+    return figures
+
+
 BENCHES = {
     "ac": bench_ac,
     "codestep": bench_codestep,
     "headroom": bench_headroom,
+    "largesig": bench_largesig,
     "loop": bench_loop,
     "overdrive": bench_overdrive,
     "step": bench_step,
