@@ -19,7 +19,7 @@ LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
 SCHEMATIC_core := circuits/core.spice circuits/buffer.spice circuits/tap.spice circuits/tail_dac.spice
 
-.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive codestep powerdown current-density channel-range pad noise-budget model-budget touchstone datasheet clean
+.PHONY: all setup build layout extracted plot test signoff sim runtime crossings mismatch overdrive codestep powerdown current-density channel-range levers pad noise-budget model-budget touchstone datasheet clean
 
 all: build test
 
@@ -102,6 +102,9 @@ channel-range: build
 
 current-density: build
 	$(PYTHON) runs/current_density.py
+
+levers: build
+	$(PYTHON) runs/levers.py -j $(RUNJOBS)
 
 pad: build
 	$(PYTHON) runs/pad.py

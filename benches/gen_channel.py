@@ -191,14 +191,19 @@ def spice_lines(shape=BENCH, rebuild="python3 benches/gen_channel.py"):
             if index == SECTIONS:
                 break
 
-            # Series to the next node
-            chain = [here, f"{side}{index}r", f"{side}{index}l"]
-            chain += [f"{side}{index}s{step}" for step in range(1, len(shape.skin_branches))]
+            # Series to the next node; a lossless line has neither the resistor nor the skin branches
+            start = here
+            if shape.dc_resistance:
+                start = f"{side}{index}r"
+                lines.append(f"r{side}{index} {here} {start} {_value(shape.dc_resistance)}")
+            chain = [start]
+            if shape.skin_branches:
+                chain.append(f"{side}{index}l")
+                chain += [f"{side}{index}s{step}" for step in range(1, len(shape.skin_branches))]
             chain.append(node(index + 1))
-            lines.append(f"r{side}{index} {chain[0]} {chain[1]} {_value(shape.dc_resistance)}")
-            lines.append(f"l{side}{index} {chain[1]} {chain[2]} {_value(shape.series_inductance)}")
+            lines.append(f"l{side}{index} {chain[0]} {chain[1]} {_value(shape.series_inductance)}")
             for branch, (resistance, branch_inductance) in enumerate(shape.skin_branches, 1):
-                start, end = chain[branch + 1], chain[branch + 2]
+                start, end = chain[branch], chain[branch + 1]
                 lines.append(f"r{side}{index}s{branch} {start} {end} {_value(resistance)}")
                 lines.append(f"l{side}{index}s{branch} {start} {end} {_value(branch_inductance)}")
 

@@ -5,7 +5,7 @@ import numpy as np
 from scipy import fft
 
 from measure.prbs import prbs15
-from model.testbenches import ROOT, SWEEPS, ModelError, static_curve
+from model.testbenches import FULL, ROOT, SWEEPS, ModelError, static_curve
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -130,8 +130,26 @@ def inner_eye(y, bits):
     return best
 
 
-def prbs_eye(terms, curves, rate, bits=None):
-    """Inner eye in volts, and its bit errors, of a PRBS through the bench channel and the filter (PRBS15 unless bits)."""
+def at_codes(curves, full, terms, lf, hf):
+    """The taps' curves at codes lf and hf, from their full-code curves and the small-signal terms at both codes.
+
+    A tap at code c carries c / 15 of its full-code current, and its gm changes by the ratio g of the terms, so
+    its curve y(v) becomes (c / 15) y(v g 15 / c). A tap at code 0 is left to its small-signal term, which
+    holds what little it still passes.
+    """
+    found = dict(curves)
+    for curve, code, ratio in (("tap_lf", lf, terms.gt_rs_lf / full.gt_rs_lf),
+                               ("tap_hf", hf, terms.gt_rs_hf / full.gt_rs_hf)):
+        share = code / FULL
+        found[curve] = Curve(curves[curve].x * share / ratio, curves[curve].y * share) if code else linear_curves()[curve]
+    return found
+
+
+def prbs_eye(terms, curves, rate, bits=None, scale=1.0):
+    """Inner eye in volts, and its bit errors, of a PRBS through the channel of terms and the filter.
+
+    PRBS15 unless bits is given; scale multiplies the eye bench's swing.
+    """
     bits = prbs15() if bits is None else bits
     _, x = stimulus(bits, rate)
-    return inner_eye(response(terms, curves, x, rate), bits)
+    return inner_eye(response(terms, curves, scale * x, rate), bits)

@@ -30,20 +30,19 @@ def integrate(frequency, density):
     return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
 
 
-def estimate(folder, blocks, terms):
-    """Input-referred noise from the blocks' own .noise, in V rms over BAND, and the whole circuit's figure.
+def output_noise(folder, blocks):
+    """(grid, {source: output noise power density}) of the blocks' own .noise, each through the whole filter.
 
     Each block's noise is its Norton current at a held port, taken as uncorrelated with the others; the line,
-    which is passive, gives its correlated port currents from its admittance (2kT(Y + Y^H)). The result is an
-    estimate: it leaves out the taps' noise at their gates and any correlation between blocks.
+    which is passive, gives its correlated port currents from its admittance (2kT(Y + Y^H)).
     """
     grid, pre = noise_density(folder / "pre_noise.raw")
-    sources = {S: [pre], L0: []}
-    for port, name in ((S, "core_noise_s.raw"), (L0, "core_noise_l0.raw")):
-        frequency, density = noise_density(folder / name)
+    sources = {"preamp": (S, pre)}
+    for name, port, path in (("core at S", S, "core_noise_s.raw"), ("core at l0", L0, "core_noise_l0.raw")):
+        frequency, density = noise_density(folder / path)
         if not np.allclose(frequency, grid, rtol=1e-9):
-            raise ModelError(f"{folder / name}: its frequency grid differs from the preamp's noise")
-        sources[port].append(density)
+            raise ModelError(f"{folder / path}: its frequency grid differs from the preamp's noise")
+        sources[name] = (port, density)
     frequency, out_stage = noise_density(folder / "out_noise.raw")
     if not np.allclose(frequency, grid, rtol=1e-9):
         raise ModelError(f"{folder / 'out_noise.raw'}: its frequency grid differs from the preamp's noise")
@@ -52,18 +51,29 @@ def estimate(folder, blocks, terms):
     f = blocks.frequency
     to_out = np.linalg.inv(nodal_matrix(blocks, FULL, FULL))[:, L8, :] * blocks.out_gain[:, None]
 
-    output = out_stage ** 2
-    for port, densities in sources.items():
-        gain = np.abs(_complex_on(grid, f, to_out[:, port]))
-        output = output + gain ** 2 * sum(density ** 2 for density in densities)
+    found = {"output": out_stage ** 2}
+    for name, (port, density) in sources.items():
+        found[name] = np.abs(_complex_on(grid, f, to_out[:, port])) ** 2 * density ** 2
 
     # line: correlated currents at l0, l6 and l8
     spectral = 2 * Boltzmann * temperature(folder) * (blocks.line + np.conj(np.swapaxes(blocks.line, 1, 2)))
     line_out = np.einsum("fi,fij,fj->f", to_out[:, L0:], spectral, np.conj(to_out[:, L0:])).real
-    output = output + _on(grid, f, line_out)
+    found["line"] = _on(grid, f, line_out)
+    return grid, found
 
-    gain = np.abs(_complex_on(grid, f, terms.s21() / 2))
-    model_density = np.sqrt(output) / gain
+
+def at_input(grid, blocks, terms, output):
+    """Input-referred density of an output noise power density, through the filter's gain from the EMF."""
+    return np.sqrt(output) / np.abs(_complex_on(grid, blocks.frequency, terms.s21() / 2))
+
+
+def estimate(folder, blocks, terms):
+    """Input-referred noise from the blocks' own .noise, in V rms over BAND, and the whole circuit's figure.
+
+    The result is an estimate: it leaves out the taps' noise at their gates and any correlation between blocks.
+    """
+    grid, found = output_noise(folder, blocks)
+    model_density = at_input(grid, blocks, terms, sum(found.values()))
 
     whole = read_traces(folder / "whole_noise.raw", ["frequency", "inoise_spectrum"])
     if not np.allclose(whole["frequency"], grid, rtol=1e-9):

@@ -226,6 +226,27 @@ def test_netlist_matches_model(frequency):
     assert np.angle(measured / expected) == pytest.approx(0, abs=0.01)
 
 
+@pytest.mark.parametrize("loss", [0, 4, 12, 16])
+def test_scaled_channel_netlist_matches_model(loss):
+    shape = channel.line(loss)
+    elements = read_netlist("\n".join(channel.spice_lines(shape)))
+    assert all(value > 0 for *_, value in elements)
+    assert channel.loss_db(2.5e9, shape)[0] == pytest.approx(loss, abs=0.2)
+    for frequency in (10e6, 2.5e9, 8e9):
+        measured = netlist_s21(elements, frequency)
+        expected = channel.differential_s21(frequency, side=shape)[0]
+        assert 20 * np.log10(abs(measured)) == pytest.approx(20 * np.log10(abs(expected)), abs=0.01)
+        assert np.angle(measured / expected) == pytest.approx(0, abs=0.01)
+
+
+def test_scaled_channel_keeps_the_shape():
+    frequency = np.geomspace(100e6, 10e9, 30)
+    bench, doubled = channel.BENCH, channel.line(16)
+    assert doubled.series_impedance(frequency).real == pytest.approx(2 * bench.series_impedance(frequency).real, rel=1e-4)
+    assert doubled.shunt_admittance(frequency).real == pytest.approx(2 * bench.shunt_admittance(frequency).real, rel=1e-4)
+    assert channel.group_delay(2.5e9, side=doubled) == pytest.approx(channel.group_delay(2.5e9), rel=0.1)
+
+
 def test_netlist_reader_rejects_other_subcircuits():
     with pytest.raises(ValueError):
         read_netlist(".subckt channel in out\nr1 in out 1\n.ends channel\n")
