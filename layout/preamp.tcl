@@ -15,12 +15,28 @@ set size(pole_cap)    {w 9.88 l 9.88}
 set size(cm_cap)      {w 31.5 l 31.5}
 set size(ib_cap)      {w 22.2 l 22.2}
 
-# Strap widths in um, with the DC current at ss, 85 C, 1.89 V and low resistance. Every divider unit and
-# switch carries at most 56 uA and every keeper unit 5 uA, so their straps are drawn at the widths that
-# their vias need rather than from current.
+# Strap widths in um, with the DC current at ss, 85 C, 1.89 V and low resistance. A strap that collects
+# current along its length is sized for its most loaded section. Every divider unit and switch carries at
+# most 56 uA and every keeper unit 5 uA, so their straps are drawn at the widths that their vias need
+# rather than from current.
 set strap(switch)      0.8    ;# source and drain straps, m2, 56 uA
 set strap(divider)     0.5    ;# vdd, vcm, dtop and dbot on m3 and m4, 61 uA at most (divider and keeper)
 set strap(unit)        1.31   ;# unit to unit on m1 and m2, the contact pad's width, 56 uA
+set strap(vdd_bar)     5.9    ;# m5 along each resistor row's vdd heads and down the left side, 12.76 mA
+set strap(vss_trunk)   9.0    ;# m5 from the mirror rows down to the vss pin, 20.1 mA
+set strap(vss_row)     3.7    ;# m3 over each mirror row's m2 vss strap, out to the trunk, 5.0 mA
+set strap(load)        1.5    ;# m3 or m4 riser from one PRE1 load unit, 2.16 mA
+set strap(rs_near)     2.2    ;# m3 riser from an R_S unit over PRE2, 3.14 mA
+set strap(rs_far)      1.6    ;# m5 riser from an R_S unit across PRE2, 3.14 mA
+set strap(pre1_drain)  1.0    ;# m3, ap and an, 1.39 mA at most
+set strap(pre1_tail)   1.1    ;# m2 and m3, t1, 1.85 mA at most between risers
+set strap(t1_risers)   {3.0 2.5 2.5 2.7} ;# m4, t1 from PRE1 to the mirror, 3.2, 3.1, 3.3 and 3.3 mA
+set strap(pre2_drain)  {0.75 1.05} ;# m3, sp and sn over PRE2, 0.81 mA on the thin parts, 1.52 mA where deep
+set strap(pre2_tail)   1.2    ;# m2 and m3, and m4 left of the sn riser, t2, 3.7 mA at most
+set strap(t2_hat)      3.0    ;# m5 over PRE2 and the channel, t2, 6.5 mA
+set strap(t2_riser)    2.94   ;# m5 down beside PRE1, then m3 and m4 through the lower resistor row, 6.5 mA
+set strap(t2_mirror)   4.8    ;# m4 down the mirror rows, 6.5 mA
+set strap(s_band)      2.1    ;# sp on m4 and sn on m3 out to the core's edge, 3.04 mA
 
 set output build/layout/preamp.gds
 source [file join [file dirname [info script]] procs.tcl]
@@ -30,19 +46,25 @@ source [file join [file dirname [info script]] procs.tcl]
 set mirror_rows 4
 set mirror_half_units {1 2 1 1 2 1 1 2 1 1 2 1 1 2 1 1 2 1}
 set diode_row_nf 6
-set upper_units {inp inn inp inn ap an ap sp sn}
-set lower_units {inn inp inn inp an ap an sn sp}
+
+# Resistor columns, left to right. An empty column (none) lets PRE2's tail through the lower row and the
+# pole capacitors' wires through the upper one.
+set upper_units {inp inn inp inn ap an ap none sp sn}
+set lower_units {inn inp inn inp an ap an none sn sp}
 
 # FLOORPLAN
 # The cell shares the core's coordinates. Its right edge is the core's left edge, where sp and sn
-# leave on m4 exactly in line with the core's S bands.
+# leave on m4 in line with the core's S bands.
 load preamp
 snap internal
 drc off
 
 set edge -9.1
-set sp_band {29.865 30.5}
-set sn_band {27.8 28.435}
+# the core's S bands, whose inner edges the preamp's bands keep as they widen away from each other
+set core_sp {29.865 30.5}
+set core_sn {27.8 28.435}
+set sp_band [list [lindex $core_sp 0] [expr {[lindex $core_sp 0] + $strap(s_band)}]]
+set sn_band [list [expr {[lindex $core_sn 1] - $strap(s_band)}] [lindex $core_sn 1]]
 set spine_width 0.8
 set half_spine [expr {$spine_width / 2}]
 
@@ -55,32 +77,38 @@ proc plate_h {name} {expr {[get $name l] + 0.4}}
 set ring_right [expr {$edge - 0.8}]
 set res_x0 [expr {$ring_right - 1.0 - [res_span unit_res [llength $upper_units]]}]
 set ring_left [expr {$res_x0 - 1.0}]
+set column_step [expr {[get unit_res w] + 0.48}]
+proc column_left {k} {expr {$::res_x0 + $k * $::column_step}}
+proc column_right {k} {expr {[column_left $k] + [get unit_res w]}}
+proc column_x {k} {expr {[column_left $k] + [get unit_res w] / 2}}
 
 set pre1_w [get pre1_pair w]
 set pre2_w [get pre2_pair w]
 set pre1_nf [get pre1_pair nf]
 set pre2_nf [get pre2_pair nf]
-set pairs_yc [expr {([lindex $sp_band 0] + [lindex $sp_band 1] + [lindex $sn_band 0] + [lindex $sn_band 1]) / 4}]
+set pairs_yc [expr {([lindex $sn_band 1] + [lindex $sp_band 0]) / 2}]
 set pairs_half [expr {max($pre1_w, $pre2_w) / 2}]
 set ring_m1 [expr {$pairs_yc - $pairs_half - [ext 3] - $ring_gap}]
 set ring_m2 [expr {$pairs_yc + $pairs_half + [ext 3] + $ring_gap}]
-set unit_half [res_half [get unit_res l]]
-set upper_yc [expr {$ring_m2 + 1.0 + $unit_half}]
-set ring_t2 [expr {$upper_yc + $unit_half + 1.0}]
-set lower_yc [expr {$ring_m1 - 1.0 - $unit_half}]
-set ring_b1 [expr {$lower_yc - $unit_half - 1.0}]
+set row_half [res_half [get unit_res l]]
+set upper_yc [expr {$ring_m2 + 1.0 + $row_half}]
+set ring_t2 [expr {$upper_yc + $row_half + 1.0}]
+set lower_yc [expr {$ring_m1 - 1.0 - $row_half}]
+set ring_b1 [expr {$lower_yc - $row_half - 1.0}]
+set cap_y [expr {$ring_t2 + 3.0}]
 
+# PRE2 stands 2.9 um in from the ring, so that the riser from the lower R_S unit on the right passes
+# beside it.
 set pre2_span [span $size(pre2_pair) [expr {2 * $pre2_nf + 2}]]
 set pre1_span [span $size(pre1_pair) [expr {2 * $pre1_nf + 2}]]
-set pre2_x2 [expr {$ring_right - 1.5}]
+set pre2_x2 [expr {$ring_right - 2.9}]
 set pre2_x1 [expr {$pre2_x2 - $pre2_span}]
-# channel between the pairs for the ap, an and vdd spines, inlet left of PRE1 for inp, inn and vcm
+# channel between the pairs for the ap and an spines, inlet left of PRE1 for inp, inn and vcm
 proc channel {k} {expr {$::pre2_x1 - $::slot_first - $k * $::slot_step}}
-set pre1_x2 [expr {[channel 2] - $slot_first}]
+set pre1_x2 [expr {[channel 1] - $slot_first}]
 set pre1_x1 [expr {$pre1_x2 - $pre1_span}]
 proc inlet {k} {expr {$::pre1_x1 - $::slot_first - $k * $::slot_step}}
-foreach net {ap an vdd} k {0 1 2} {set spine_x($net) [channel $k]}
-
+foreach net {ap an} k {0 1} {set spine_x($net) [channel $k]}
 foreach net {inp inn vcm} k {0 1 2} {set spine_x($net) [inlet $k]}
 
 # The divider and its keeper lie in two rows under the ib capacitor, as wide as the cell, with the
@@ -90,22 +118,59 @@ set array_slots 39
 set array_left [expr {$ring_right - 2.0 - [res_span divider_bot $array_slots]}]
 set left_vdd_x [expr {$array_left + 0.55}]
 set left_vcm_x [expr {$left_vdd_x + 1.2}]
+set supply_left [expr {$array_left - 0.12}]
+
+# x ranges of the risers and bars that cross the rows. Load risers sit over their own units and R_S
+# risers over theirs. PRE1's tail risers take the room that the load risers leave, the last of them in
+# the lower row's empty column beside PRE2's tail.
+proc from_left {k offset width} {list [expr {[column_left $k] + $offset}] [expr {[column_left $k] + $offset + $width}]}
+proc from_right {k offset width} {list [expr {[column_right $k] - $offset - $width}] [expr {[column_right $k] - $offset}]}
+proc grow {range by} {list [expr {[lindex $range 0] - $by}] [expr {[lindex $range 1] + $by}]}
+set load_x(upper,4) [from_left 4 0.15 $strap(load)]
+set load_x(lower,4) [from_left 4 0.15 $strap(load)]
+set load_x(lower,5) [from_left 5 0.1 $strap(load)]
+set load_x(upper,5) [from_left 5 [expr {0.4 + $strap(load)}] $strap(load)]
+set load_x(upper,6) [from_right 6 0.1 $strap(load)]
+set load_x(lower,6) [from_right 6 0.1 $strap(load)]
+lassign $strap(t1_risers) w1 w2 w3 w4
+set t1_x [list [grow [list [column_x 3] [column_x 3]] [expr {$w1 / 2}]] [from_right 4 0.1 $w2] \
+    [from_right 5 -0.84 $w3] [from_left 7 -0.35 $w4]]
+set t2_x [from_right 7 0.04 $strap(t2_riser)]
+set t2_wide [list [lindex $t2_x 0] [expr {[lindex $t2_x 0] + $strap(t2_mirror)}]]
+set rs_x(upper,8) [from_right 8 0.14 $strap(rs_near)]
+set rs_x(lower,8) [from_left 8 2.99 $strap(rs_near)]
+set rs_x(lower,9) [from_right 9 0.15 $strap(rs_far)]
+set rs_x(upper,9) [list [expr {[lindex $rs_x(lower,9) 0] - 1.6 - $strap(rs_far)}] [expr {[lindex $rs_x(lower,9) 0] - 1.6}]]
 
 # RESISTOR ROWS
-set upper [resistors unit_res $res_x0 $upper_yc [llength $upper_units]]
-set lower [resistors unit_res $res_x0 $lower_yc [llength $lower_units]]
-set res_xs [dict get $upper xs]
+# one generator array for each run of units between empty columns
+proc resistor_row {units yc} {
+    set start -1
+    for {set k 0} {$k <= [llength $units]} {incr k} {
+        set empty [expr {$k == [llength $units] || [lindex $units $k] eq "none"}]
+        if {!$empty && $start < 0} {set start $k}
+        if {$empty && $start >= 0} {
+            set drawn [resistors unit_res [column_left $start] $yc [expr {$k - $start}]]
+            set start -1
+        }
+    }
+    return $drawn
+}
+set upper [resistor_row $upper_units $upper_yc]
+set lower [resistor_row $lower_units $lower_yc]
 set pad_half [dict get $upper half]
+set res_xs {}
+for {set k 0} {$k < [llength $upper_units]} {incr k} {lappend res_xs [column_x $k]}
 proc unit_xs {units nets} {
     set xs {}
     foreach i [lsearch -all -regexp $units ^([join $nets |])$] {lappend xs [lindex $::res_xs $i]}
     return $xs
 }
 
-# The termination has two inner buses over the pads facing the pairs, inp on the one nearer the pairs.
-# The loads and R_S have no bus. Each of their units takes its own riser from a via patch at the pad's
-# edge facing the pairs, so no signal bus runs over a pad of the other side. One outer bus a group
-# goes to vdd or vcm.
+# The termination has two inner buses over the pads facing the pairs, inp on the one nearer the pairs,
+# and an outer bus to vcm. Each load and R_S unit has an m2 plate over its inner pad, which its riser
+# leaves, and a stack from its outer pad up to the row's vdd bar. A head that fed its riser on m1 alone
+# would carry up to 2 mA across a 1.95 um pad.
 foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {upper lower} dir {-1 1} {
     lassign [dict get $pads [expr {$dir < 0 ? "bottom" : "top"}]] y1 y2
     set near [expr {$dir < 0 ? [list $y1 [expr {$y1 + 0.8}]] : [list [expr {$y2 - 0.8}] $y2]}]
@@ -114,120 +179,167 @@ foreach units [list $upper_units $lower_units] pads [list $upper $lower] side {u
         set band($side,$net) $strip_band
         bus [unit_xs $units $net] $pad_half {*}$strip_band $spine_x($net)
     }
-    foreach net {ap an sp sn} {set band($side,$net) $near}
-    set outer [dict get $pads [expr {$dir < 0 ? "top" : "bottom"}]]
-    set band($side,vdd) $outer
-    set band($side,vcm) $outer
-    bus [unit_xs $units {ap an sp sn}] $pad_half {*}$outer
-    bus [unit_xs $units {inp inn}] $pad_half {*}$outer
+    set inner($side) [list $y1 $y2]
+    set outer($side) [dict get $pads [expr {$dir < 0 ? "top" : "bottom"}]]
+    set band($side,vcm) $outer($side)
+    bus [unit_xs $units {inp inn}] $pad_half {*}$outer($side)
+    foreach x [unit_xs $units {ap an sp sn}] {
+        via1 [expr {$x - $pad_half}] $y1 [expr {$x + $pad_half}] $y2
+    }
 }
+# vdd bars clear of the inner heads and of ap's m4 to its pole capacitor. Right of PRE2's tail drop the
+# lower bar feeds R_S alone and stands lower, 1.6 um under the drop.
+set upper_bar [list [expr {[lindex $inner(upper) 1] + 1.15}] [expr {$cap_y - 2.54}]]
+set lower_bar [list [expr {[lindex $inner(lower) 0] - 1.15 - $strap(vdd_bar)}] [expr {[lindex $inner(lower) 0] - 1.15}]]
+set lower_right [list [lindex $lower_bar 0] [expr {[lindex $outer(lower) 1] + 0.12}]]
 
-# riser places: PRE1's loads over their own units, R_S inside the units next to PRE2, the far risers
-# over their own drain strips
-set x4 [lindex $res_xs 4]
-set x5 [lindex $res_xs 5]
-set x6 [lindex $res_xs 6]
-set load_far_x(upper) [expr {$x5 + 1.6}]
-set load_far_x(lower) [expr {$x5 - 0.8}]
-set s_near_x [expr {[lindex $res_xs 7] + $pad_half - 0.45}]
-set s_half 0.25
+# m4 to m5 over one rectangle, which is the via's own area, with m5 reaching 0.12 um past it
+proc via4 {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 [expr {min($x1, $x2) - 0.12}] [expr {min($y1, $y2) - 0.12}] [expr {max($x1, $x2) + 0.12}] [expr {max($y1, $y2) + 0.12}]
+    rect via4 $x1 $y1 $x2 $y2
+}
 
 # PRE1
-# Drains ap above the tail strap and an below it, both near the strip ends and clear of the tail strap.
-# Each resistor row reaches the strap on its own side on m3 and the far strap on m4, through gaps in
-# the tail strap's m3.
+# ap above the tail strap and an below it, near the strip ends. The drain straps are m3 over pads on their
+# own strips, which keeps m2 off the tail strips, and they reach their spines on m2. The tail strap is m2
+# under m3.
 new_row $pairs_yc [expr {$pre1_w / 2}]
 island $pre1_x1 $pairs_yc $size(pre1_pair) {*}[pair_lists $pre1_nf inp inn an ap t1]
-lassign [end_straps $pairs_yc [expr {$pre1_w / 2}] 0.7 1.0 0.35] pre1_top pre1_tail pre1_bottom
-foreach net {ap t1 an} strip_band [list $pre1_top $pre1_tail $pre1_bottom] {
+lassign [end_straps $pairs_yc [expr {$pre1_w / 2}] $strap(pre1_drain) $strap(pre1_tail) 0.2] pre1_top pre1_tail pre1_bottom
+set strap_band(t1) $pre1_tail
+lassign $pre1_tail y1 y2
+set strap_x(t1) [strap t1 $y1 $y2]
+via2 {*}[lindex $strap_x(t1) 0] $y1 [lindex $strap_x(t1) 1] $y2
+foreach net {ap an} strip_band [list $pre1_top $pre1_bottom] {
     lassign $strip_band y1 y2
-    lassign [strap $net $y1 $y2] x1 x2
+    set xs [strip_xs $net]
+    set x2 [expr {[lindex $xs end] + 0.19}]
+    foreach x $xs {
+        via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        via2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+    }
+    rect m3 [expr {[lindex $xs 0] - 0.19}] $y1 $x2 $y2
     set strap_band($net) $strip_band
-    set strap_x($net) [list $x1 $x2]
-    if {$net eq "t1"} continue
-    rect m2 $x2 $y1 [expr {$spine_x($net) + $half_spine}] $y2
+    set strap_x($net) [list [expr {[lindex $xs 0] - 0.19}] $x2]
+    rect m2 [expr {$x2 - 0.38}] $y1 [expr {$spine_x($net) + $half_spine}] $y2
     via2 [expr {$spine_x($net) - $half_spine}] $y1 [expr {$spine_x($net) + $half_spine}] $y2
 }
-set windows {}
-foreach side {lower upper} {
-    lappend windows [expr {$load_far_x($side) - $half_spine - 0.3}] [expr {$load_far_x($side) + $half_spine + 0.3}]
-}
-cover [lindex $strap_x(t1) 0] [lindex $pre1_tail 0] [lindex $strap_x(t1) 1] [lindex $pre1_tail 1] $windows
 foreach net {inp inn} level {0 2} {
-    set x $spine_x($net)
-    lappend drops($net) {*}[gate_bars $net $level [expr {$x - $half_spine}]]
+    lappend drops($net) {*}[gate_bars $net $level [expr {$spine_x($net) - $half_spine}]]
 }
 
 # PRE2
-# sp and sn on m3 alone at the strip ends, the tail strap between them. m3 keeps S further from the
-# gates and tail strips that the straps cross. The far risers run over drain strips of their own net.
+# sp and sn on m3 at the strip ends, reaching 0.35 um past them over the gate contacts, with the tail strap
+# between them. The S straps are deeper only between each near riser and the drains that it feeds, so
+# that the rest keeps its distance from the tail strap. The tail current leaves on an m5 hat over PRE2's
+# left half, which carries it out to the left and down beside PRE1.
 new_row $pairs_yc [expr {$pre2_w / 2}]
 island $pre2_x1 $pairs_yc $size(pre2_pair) {*}[pair_lists $pre2_nf ap an sn sp t2]
-lassign [end_straps $pairs_yc [expr {$pre2_w / 2}] 0.45 0.7 0.35] pre2_top pre2_tail pre2_bottom
-foreach net {sp t2 sn} strip_band [list $pre2_top $pre2_tail $pre2_bottom] {
-    set strap_band($net) $strip_band
-    set strap_x($net) [expr {$net eq "t2" ? [strap $net {*}$strip_band] : [high_strap $net {*}$strip_band]}]
+set strip_top [expr {$pairs_yc + $pre2_w / 2}]
+set strip_bottom [expr {$pairs_yc - $pre2_w / 2}]
+lassign $strap(pre2_drain) thin deep
+set strap_band(sp) [list [expr {$strip_top + 0.35 - $thin}] [expr {$strip_top + 0.35}]]
+set strap_band(sn) [list [expr {$strip_bottom - 0.35}] [expr {$strip_bottom - 0.35 + $thin}]]
+set deep_band(sp) [list [expr {$strip_top + 0.35 - $deep}] [expr {$strip_top + 0.35}]]
+set deep_band(sn) [list [expr {$strip_bottom - 0.35}] [expr {$strip_bottom - 0.35 + $deep}]]
+set strap_band(t2) [list [expr {$pairs_yc - $strap(pre2_tail) / 2}] [expr {$pairs_yc + $strap(pre2_tail) / 2}]]
+set pre2_end [expr {$pre2_x2 + 0.16}]
+
+# m3 strap from a net's first strip to x2, y1 to y2, reached from each strip through pads from pad1 to pad2
+proc drain_strap {net y1 y2 pad1 pad2 x2} {
+    set xs [strip_xs $net]
+    foreach x $xs {
+        via1 [expr {$x - 0.16}] $pad1 [expr {$x + 0.16}] $pad2
+        via2 [expr {$x - 0.19}] $pad1 [expr {$x + 0.19}] $pad2
+    }
+    rect m3 [expr {[lindex $xs 0] - 0.19}] $y1 $x2 $y2
 }
-set s_far_x(sp) [lindex [strip_xs sp] 1]
-set s_far_x(sn) [lindex [strip_xs sn] 2]
-set windows {}
-foreach net {sp sn} {
-    lappend windows [expr {$s_far_x($net) - $s_half - 0.3}] [expr {$s_far_x($net) + $s_half + 0.3}]
-}
-cover [lindex $strap_x(t2) 0] [lindex $pre2_tail 0] [lindex $strap_x(t2) 1] [lindex $pre2_tail 1] $windows
+drain_strap sp {*}$strap_band(sp) [lindex $strap_band(sp) 0] $strip_top $pre2_end
+drain_strap sn {*}$strap_band(sn) $strip_bottom [lindex $strap_band(sn) 1] [expr {$edge - 0.5}]
+rect m3 [lindex $rs_x(upper,8) 0] [lindex $deep_band(sp) 0] [expr {[lindex [strip_xs sp] 2] + 0.19}] [lindex $deep_band(sp) 1]
+rect m3 [lindex $rs_x(lower,8) 0] [lindex $deep_band(sn) 0] [lindex $rs_x(upper,9) 1] [lindex $deep_band(sn) 1]
+
+lassign $strap_band(t2) y1 y2
+lassign [strap t2 $y1 $y2] x1 x2
+via2 $x1 $y1 $x2 $y2
+via3 $x1 $y1 [expr {[lindex $rs_x(upper,9) 0] - 0.25}] $y2
+set hat_x2 [expr {[lindex $rs_x(upper,9) 0] - 1.6}]
+via4 [expr {$x1 + 0.12}] $y1 [expr {$hat_x2 - 0.12}] $y2
+set drop_x $t2_x
+rect m5 [lindex $drop_x 0] [expr {$pairs_yc - $strap(t2_hat) / 2}] $hat_x2 [expr {$pairs_yc + $strap(t2_hat) / 2}]
+set drop_y1 [expr {[lindex $lower_right 1] + 1.6 + 0.12}]
+set t2_top [expr {$drop_y1 + 3.0}]
+via4 [expr {[lindex $drop_x 0] + 0.12}] $drop_y1 [expr {[lindex $drop_x 1] - 0.12}] $t2_top
+rect m5 [lindex $drop_x 0] [expr {$drop_y1 - 0.12}] [lindex $drop_x 1] [expr {$pairs_yc - $strap(t2_hat) / 2}]
 foreach net {ap an} level {0 2} {
-    set x $spine_x($net)
-    lappend drops($net) {*}[gate_bars $net $level [expr {$x - $half_spine}]]
+    lappend drops($net) {*}[gate_bars $net $level [expr {$spine_x($net) - $half_spine}]]
 }
 
 # ROWS TO STRAPS
-# same side on m3, far side on m4, each from a patch on one unit of its net
-proc riser {net side x half} {
-    global band strap_band
-    lassign $band($side,$net) b1 b2
+# Load units reach the strap on their own side on m3 and the far one on m4.
+foreach {side k net} {upper 4 ap upper 6 ap lower 4 an lower 6 an} {
+    lassign $load_x($side,$k) x1 x2
+    lassign $inner($side) b1 b2
     lassign $strap_band($net) s1 s2
-    set x1 [expr {$x - $half}]
-    set x2 [expr {$x + $half}]
-    via1 $x1 $b1 $x2 $b2
     via2 $x1 $b1 $x2 $b2
-    if {$net ni {sp sn}} {via2 $x1 $s1 $x2 $s2}
-    if {($side eq "upper") == ($net in {ap sp})} {
-        rect m3 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
-    } else {
-        via3 $x1 $b1 $x2 $b2
-        via3 $x1 $s1 $x2 $s2
-        rect m4 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
-    }
+    rect m3 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
 }
-foreach side {upper lower} same {ap an} far {an ap} {
-    riser $same $side $x4 $half_spine
-    riser $same $side [expr {$x6 - 1.0}] $half_spine
-    riser $far $side $load_far_x($side) $half_spine
+foreach {side k net} {upper 5 an lower 5 ap} {
+    lassign $load_x($side,$k) x1 x2
+    lassign $inner($side) b1 b2
+    lassign $strap_band($net) s1 s2
+    via2 $x1 $b1 $x2 $b2
+    via3 $x1 $b1 $x2 $b2
+    via3 $x1 $s1 $x2 $s2
+    rect m4 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
 }
-foreach side {upper lower} same {sp sn} far {sn sp} {
-    riser $same $side $s_near_x $s_half
-    riser $far $side $s_far_x($far) $s_half
+
+# R_S units over PRE2 reach their own side's strap on m3. The two on the right cross PRE2 on m5, where
+# they lie furthest from the strips, the gates and each other: sn lands on its strap, sp on its band.
+foreach {side net} {upper sp lower sn} {
+    lassign $rs_x($side,8) x1 x2
+    lassign $inner($side) b1 b2
+    lassign $deep_band($net) s1 s2
+    via2 $x1 $b1 $x2 $b2
+    rect m3 $x1 [expr {min($b1, $s1)}] $x2 [expr {max($b2, $s2)}]
+}
+set sn_land [list [expr {$strip_bottom - 0.5}] [lindex $deep_band(sn) 1]]
+set sp_land [list [expr {[lindex $sp_band 0] + 0.1}] [expr {[lindex $sp_band 1] - 0.1}]]
+foreach {side land} [list upper $sn_land lower $sp_land] {
+    lassign $rs_x($side,9) x1 x2
+    lassign $inner($side) b1 b2
+    lassign $land l1 l2
+    via2 $x1 $b1 $x2 $b2
+    via3 $x1 $b1 $x2 $b2
+    via4 [expr {$x1 + 0.12}] $b1 [expr {$x2 - 0.12}] $b2
+    via4 [expr {$x1 + 0.12}] $l1 [expr {$x2 - 0.12}] $l2
+    rect m5 $x1 [expr {min($b1, $l1) - 0.12}] $x2 [expr {max($b2, $l2) + 0.12}]
 }
 
 # S PINS
-# sp leaves from the right end of its strap, sn from its far riser. A vss shield runs between the
-# bands up to the edge.
-lassign $strap_x(sp) x1 x2
-lassign $strap_band(sp) y1 y2
-via3 [expr {$x2 - 0.8}] $y1 $x2 $y2
-rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $x2 $y2
-rect m4 [expr {$x2 - 0.8}] [lindex $sp_band 0] $edge [lindex $sp_band 1]
-rect m4 [expr {$s_far_x(sn) - $s_half}] [lindex $sn_band 0] $edge [lindex $sn_band 1]
-foreach net {sp sn} pin_band [list $sp_band $sn_band] {
-    pin $net m4 [expr {$edge - 0.3}] [expr {([lindex $pin_band 0] + [lindex $pin_band 1]) / 2}]
-}
+# sp leaves on m4 from the right end of its strap. sn runs on its m3 strap, doubled by m4 from its riser,
+# and widens on m3 past PRE2 before it steps up to m4 at the edge. The bands keep the inner edges of the
+# core's S bands and widen away from each other, with a vss shield between them.
+lassign $strap_band(sp) s1 s2
+via3 [expr {$pre2_end - 0.8}] [expr {$s1 - 0.05}] $pre2_end [expr {$s2 + 0.05}]
+rect m4 [expr {$pre2_end - 0.8}] [lindex $sp_band 0] $edge [lindex $sp_band 1]
+lassign $sn_land l1 l2
+via3 [lindex $rs_x(upper,9) 0] [lindex $deep_band(sn) 0] [expr {$pre2_end + 0.74}] $l2
+rect m3 [lindex $rs_x(upper,9) 0] [lindex $deep_band(sn) 0] [expr {$pre2_end + 0.74}] $l2
+rect m4 [lindex $rs_x(upper,9) 0] $l1 [expr {$pre2_end + 0.74}] $l2
+rect m3 [expr {$pre2_end + 0.34}] [lindex $sn_band 0] [expr {$edge - 0.5}] [lindex $sn_band 1]
+via3 [expr {$edge - 1.3}] [lindex $sn_band 0] [expr {$edge - 0.5}] [lindex $sn_band 1]
+rect m4 [expr {$edge - 1.3}] [lindex $sn_band 0] $edge [lindex $sn_band 1]
+pin sp m4 [expr {$edge - 0.3}] [expr {([lindex $core_sp 0] + [lindex $core_sp 1]) / 2}]
+pin sn m4 [expr {$edge - 0.3}] [expr {([lindex $core_sn 0] + [lindex $core_sn 1]) / 2}]
 set shield_y1 [expr {[lindex $sn_band 1] + 0.5}]
 set shield_y2 [expr {[lindex $sp_band 0] - 0.5}]
-rect m4 [expr {$x2 - 0.8}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
+rect m4 [expr {$pre2_end + 0.34}] $shield_y1 [expr {$edge - 0.3}] $shield_y2
 stack [expr {$ring_right - 0.3}] $shield_y1 [expr {$ring_right + 0.3}] $shield_y2
 
 # SPINES
-# ap and an from PRE1's straps to PRE2's gate bars, vdd between the rows' outer buses
+# ap and an from PRE1's straps to PRE2's gate bars
 foreach net {inp inn} {
     set x $spine_x($net)
     lassign $band(upper,$net) u1 u2
@@ -236,22 +348,11 @@ foreach net {inp inn} {
 }
 set x $spine_x(vcm)
 spine $x $spine_width [lindex $band(lower,vcm) 0] [lindex $band(upper,vcm) 1] [list {*}$band(lower,vcm) {*}$band(upper,vcm)]
-set x $spine_x(vdd)
-spine $x $spine_width [lindex $band(lower,vdd) 0] [lindex $band(upper,vdd) 1] [list {*}$band(lower,vdd) {*}$band(upper,vdd)]
 foreach net {ap an} {
     lappend drops($net) {*}$strap_band($net)
     spine $spine_x($net) $spine_width [expr {[tcl::mathfunc::min {*}$drops($net)] - 0.3}] \
         [expr {[tcl::mathfunc::max {*}$drops($net)] + 0.3}] $drops($net)
 }
-
-# vdd on m4 from the spine between the pairs to the left side, where it turns down to the divider
-lassign $band(upper,vdd) v1 v2
-set vdd_y1 [expr {($v1 + $v2) / 2 - 0.5}]
-set vdd_y2 [expr {($v1 + $v2) / 2 + 0.5}]
-via3 [expr {$spine_x(vdd) - $half_spine}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
-rect m4 [expr {$left_vdd_x - 0.3}] $vdd_y1 [expr {$spine_x(vdd) + $half_spine}] $vdd_y2
-via3 [expr {$left_vdd_x - 0.3}] $vdd_y1 [expr {$left_vdd_x + 0.3}] $vdd_y2
-pin vdd m4 $left_vdd_x [expr {($vdd_y1 + $vdd_y2) / 2}]
 
 # vcm along the termination's outer bus, out to the left side
 lassign $band(upper,vcm) b1 b2
@@ -267,9 +368,63 @@ foreach net {inp inn} dy {2.5 -2.5} {
     pin $net m4 $input_x $y
 }
 
+# VDD
+# vdd enters at its pin on the left side and runs on m5 down the left side and along each resistor row's
+# outer heads. The bars step back 1.6 um from the m5 risers of R_S and PRE2's tail where they carry R_S's
+# current alone, and keep further from the R_S heads than from the others.
+set vdd_y [expr {([lindex $outer(upper) 0] + [lindex $outer(upper) 1]) / 2}]
+set vdd_y1 [expr {$vdd_y - 0.7}]
+set vdd_y2 [expr {$vdd_y + 0.7}]
+set link_x2 [expr {$supply_left + $strap(vdd_bar)}]
+set bar_x2 [expr {[column_right 9] + 0.2}]
+set near_b [grow $rs_x(upper,9) 1.6]
+set upper_top [expr {[lindex $upper_bar 0] + $strap(vdd_bar)}]
+rect m5 $supply_left [lindex $lower_bar 0] $link_x2 $upper_top
+rect m5 $supply_left [lindex $upper_bar 0] [column_left 6] $upper_top
+set rs_left [expr {[column_left 8] - 0.3}]
+rect m5 $supply_left [lindex $upper_bar 0] $rs_left [lindex $upper_bar 1]
+rect m5 [expr {$rs_left - 1.0}] [expr {[lindex $upper_bar 0] + 0.75}] [lindex $near_b 0] [lindex $upper_bar 1]
+rect m5 [expr {[lindex $near_b 0] - 1.0}] [expr {[lindex $inner(upper) 1] + 0.12 + 1.6}] $bar_x2 [lindex $upper_bar 1]
+rect m5 $supply_left [lindex $lower_bar 0] [expr {[lindex $drop_x 0] - 1.6}] [lindex $lower_bar 1]
+rect m5 [expr {[lindex $drop_x 0] - 2.6}] [lindex $lower_right 0] $bar_x2 [lindex $lower_right 1]
+
+# The pin's own m4 carries the divider's vdd down the left side on m3.
+via3 [expr {$left_vdd_x - 0.3}] $vdd_y1 [expr {$left_vdd_x + 0.3}] $vdd_y2
+via4 [expr {$supply_left + 0.12}] $vdd_y1 [expr {$supply_left + 1.5}] $vdd_y2
+pin vdd m5 $left_vdd_x $vdd_y
+
+# Each load and R_S head is stacked up to its bar over its whole width, less 0.4 um round each tail
+# riser that crosses the lower row.
+proc vdd_stack {x1 x2 y1 y2 avoid} {
+    via1 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 $x2 $y2
+    set pieces {}
+    set from $x1
+    foreach range [lsort -real -index 0 $avoid] {
+        lassign [grow $range 0.4] a b
+        if {$b <= $from || $a >= $x2} continue
+        lappend pieces $from [expr {min($a, $x2)}]
+        set from $b
+    }
+    lappend pieces $from $x2
+    foreach {a b} $pieces {
+        if {$b - $a < 1.2} continue
+        via3 $a $y1 $b $y2
+        via4 $a $y1 $b $y2
+    }
+}
+foreach side {upper lower} units [list $upper_units $lower_units] {
+    set avoid [expr {$side eq "lower" ? [list {*}$t1_x $t2_x] : {}}]
+    lassign $outer($side) y1 y2
+    foreach x [unit_xs $units {ap an sp sn}] {
+        vdd_stack [expr {$x - $pad_half}] [expr {$x + $pad_half}] $y1 $y2 $avoid
+    }
+}
+
 # CAPACITORS
-# vcm's capacitor over the termination, the pole capacitors over R_S. Wires on m3 keep 1.6 um from
-# the plates, and each bottom plate reaches its ring on m2 from a tab.
+# vcm's capacitor over the termination, the pole capacitors over R_S. ap rises from its PRE1 strap and an
+# on its own spine through the upper row's empty column. Wires on m3 keep 1.6 um from the plates, and
+# each bottom plate reaches its ring on m2 from a tab.
 proc plate_tie {x1 x2 tab_y1 tab_y2 ring_y} {
     rect m3 $x1 $tab_y1 $x2 $tab_y2
     set inner [expr {$tab_y1 < $ring_y ? $tab_y2 - 0.5 : $tab_y1}]
@@ -277,7 +432,6 @@ proc plate_tie {x1 x2 tab_y1 tab_y2 ring_y} {
     rect m2 $x1 [expr {min($inner, $ring_y - 0.2)}] $x2 [expr {max($inner + 0.5, $ring_y + 0.2)}]
     via1 $x1 [expr {$ring_y - 0.2}] $x2 [expr {$ring_y + 0.2}]
 }
-set cap_y [expr {$ring_t2 + 3.0}]
 lassign [mim cm_cap [expr {$ring_left + 0.5}] $cap_y] cm_plate c1 d1 c2 d2
 set x [lindex $res_xs 1]
 lassign $band(upper,vcm) b1 b2
@@ -286,23 +440,22 @@ rect m3 [expr {$x - $half_spine}] $b1 [expr {$x + $half_spine}] [expr {$cap_y - 
 via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
 rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$d1 + 1.5}]
 
-set pole_x [expr {$ring_right - 0.5 - [plate_w pole_cap]}]
+set pole_x [expr {$ring_right - 0.4 - [plate_w pole_cap]}]
 lassign [mim pole_cap $pole_x $cap_y] ap_plate c1 d1 c2 d2
 set ap_top [expr {$d2 + 0.2}]
 set an_y [expr {$ap_top + 1.5}]
 
-# ap and an cross the upper row over their own units, so they pass no pad of R_S
-set x [expr {$x6 - 1.0}]
+set x [expr {[column_left 7] + 1.3}]
 set entry [expr {$c1 + 1.0}]
-rect m3 [expr {$x - $half_spine}] [lindex $band(upper,ap) 1] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
+rect m3 [expr {$x - $half_spine}] [lindex $strap_band(ap) 0] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
 via3 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$x + $half_spine}] [expr {$cap_y - 1.6}]
 rect m4 [expr {$x - $half_spine}] [expr {$cap_y - 2.4}] [expr {$entry + $half_spine}] [expr {$cap_y - 1.6}]
 rect m4 [expr {$entry - $half_spine}] [expr {$cap_y - 2.4}] [expr {$entry + $half_spine}] [expr {$d1 + 1.5}]
 
 lassign [mim pole_cap $pole_x $an_y] an_plate c1 d1 c2 d2
-set x $load_far_x(upper)
+set x $spine_x(an)
 set mid [expr {($d1 + $d2) / 2}]
-rect m3 [expr {$x - $half_spine}] [lindex $band(upper,an) 0] [expr {$x + $half_spine}] [expr {$mid + 0.5}]
+rect m3 [expr {$x - $half_spine}] [lindex $strap_band(an) 0] [expr {$x + $half_spine}] [expr {$mid + 0.5}]
 via3 [expr {$x - $half_spine}] [expr {$mid - 0.5}] [expr {$x + $half_spine}] [expr {$mid + 0.5}]
 rect m4 [expr {$x - $half_spine}] [expr {$mid - 0.5}] [expr {$c1 + 1.5}] [expr {$mid + 0.5}]
 rect m3 [expr {$an_plate - 1.5}] [expr {$ap_top - 0.5}] [expr {$an_plate - 0.2}] [expr {$an_y + 0.5}]
@@ -312,7 +465,9 @@ foreach plate [list $cm_plate $ap_plate] {
 }
 
 # TAIL MIRROR
-# Rows hang below the resistor row. The tails rise to the pairs on m4 and drop onto every row's strap.
+# Rows hang below the lower resistor row. The tails come down on m4 and drop onto every row's strap.
+# Each row's vss leaves on m3 over its m2 strap to the m5 trunk over the rows' left end, which runs down
+# to the vss pin.
 set tail_w [get tail w]
 set diode_w [get diode w]
 if {[get diode nf] != $mirror_rows * $diode_row_nf} {error "the diode's fingers must split evenly over the mirror rows"}
@@ -322,10 +477,10 @@ set mirror_left [expr {$ring_right - 2.0 - 2 * $half_span - $diode_span - 2 * $i
 set ib_x [expr {$mirror_left - $slot_first}]
 set mirror_half [expr {$tail_w / 2}]
 set drains [lmap unit $mirror_half_units {expr {$unit == 1 ? "t1" : "t2"}}]
+set trunk_x [list [expr {$mirror_left - 0.25}] [expr {$mirror_left - 0.25 + $strap(vss_trunk)}]]
+set risers(t1) $t1_x
+set risers(t2) [list $t2_wide]
 
-set t1_risers [list [expr {$pre1_x1 + 4.0}] [expr {$pre1_x1 + 11.0}] [expr {$x5 - 3.5}]]
-# PRE2's tail rises over a PRE1 load unit and jogs under the pair, so it passes no S wire
-set t2_risers [list [expr {$x6 + 0.6}]]
 set mirror_rings [list $ring_b1]
 set ib_drops {}
 for {set r 0} {$r < $mirror_rows} {incr r} {
@@ -338,40 +493,41 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set x [expr {[island $x $yc $size(diode) {*}[mirror_lists $diode_row_nf ib ib] top] + $island_gap}]
     island $x $yc $size(tail) {*}[unit_lists $drains ib] top
 
-    set inner [expr {$diode_w / 2 - 0.15}]
-    set outer [expr {$mirror_half - 0.15}]
-    foreach net {t1 t2} y1 [list [expr {$yc + $inner + 0.45}] [expr {$yc - $outer}]] \
-        y2 [list [expr {$yc + $outer}] [expr {$yc - $inner - 0.45}]] {
+    set inner_y [expr {$diode_w / 2 - 0.15}]
+    set outer_y [expr {$mirror_half - 0.15}]
+    foreach net {t1 t2} y1 [list [expr {$yc + $inner_y + 0.45}] [expr {$yc - $outer_y}]] \
+        y2 [list [expr {$yc + $outer_y}] [expr {$yc - $inner_y - 0.45}]] {
         lassign [strap $net $y1 $y2] x1 x2
         via2 $x1 $y1 $x2 $y2
-        foreach riser [set ${net}_risers] {
-            via3 [expr {$riser - 0.7}] $y1 [expr {$riser + 0.7}] $y2
+        foreach range $risers($net) {
+            via3 [lindex $range 0] $y1 [lindex $range 1] $y2
         }
         set bottom_y($net) $y1
     }
-    strap ib [expr {$yc + 0.2}] [expr {$yc + $inner}] [expr {$ib_x - $half_spine}]
-    lappend ib_drops [expr {$yc + 0.2}] [expr {$yc + $inner}]
-    vss_strap [expr {$yc - $inner}] [expr {$yc - 0.2}] $mirror_left $ring_right
+    strap ib [expr {$yc + 0.2}] [expr {$yc + $inner_y}] [expr {$ib_x - $half_spine}]
+    lappend ib_drops [expr {$yc + 0.2}] [expr {$yc + $inner_y}]
+    vss_strap [expr {$yc - $inner_y}] [expr {$yc - 0.2}] $mirror_left $ring_right
+    via2 [expr {$mirror_left + 0.5}] [expr {$yc - $inner_y}] [expr {$ring_right - 0.5}] [expr {$yc - 0.2}]
+    set vss_y [list [expr {$yc - $strap(vss_row) / 2}] [expr {$yc + $strap(vss_row) / 2}]]
+    rect m3 [expr {[lindex $trunk_x 0] + 0.12}] [lindex $vss_y 0] $ring_right [lindex $vss_y 1]
+    via3 [expr {[lindex $trunk_x 0] + 0.12}] [lindex $vss_y 0] [expr {[lindex $trunk_x 1] - 0.12}] [lindex $vss_y 1]
+    via4 [expr {[lindex $trunk_x 0] + 0.12}] [lindex $vss_y 0] [expr {[lindex $trunk_x 1] - 0.12}] [lindex $vss_y 1]
+    if {$r == 0} {set trunk_top [expr {[lindex $vss_y 1] + 0.12}]}
     set y [bar ib 1 0 [expr {$ib_x - $half_spine}]]
     lappend ib_drops [expr {$y - 0.19}] [expr {$y + 0.19}]
 }
 set mirror_bottom [lindex $mirror_rings end]
+rect m5 [lindex $trunk_x 0] [expr {$mirror_bottom - 0.7}] [lindex $trunk_x 1] $trunk_top
 
 lassign $strap_band(t1) s1 s2
-foreach riser $t1_risers {
-    via3 [expr {$riser - 0.7}] $s1 [expr {$riser + 0.7}] $s2
-    rect m4 [expr {$riser - 0.7}] $bottom_y(t1) [expr {$riser + 0.7}] $s2
+foreach range $t1_x {
+    lassign $range x1 x2
+    via3 $x1 $s1 $x2 $s2
+    rect m4 $x1 $bottom_y(t1) $x2 $s2
 }
-lassign $strap_band(t2) s1 s2
-set riser [lindex $t2_risers 0]
-set jog_y1 [expr {$ring_m1 - 0.16}]
-set jog_y2 [expr {$ring_m1 + 0.64}]
-set end_x1 [expr {$pre2_x1 - 0.56}]
-set end_x2 [expr {$pre2_x1 + 0.44}]
-rect m4 [expr {$riser - 0.7}] $bottom_y(t2) [expr {$riser + 0.7}] $jog_y2
-rect m4 [expr {$riser - 0.7}] $jog_y1 $end_x2 $jog_y2
-rect m4 $end_x1 $jog_y1 $end_x2 $s2
-via3 [lindex $strap_x(t2) 0] $s1 $end_x2 $s2
+set t2_step [expr {$ring_b1 - 1.15}]
+via3 [lindex $t2_x 0] $t2_step [lindex $t2_x 1] $t2_top
+rect m4 [lindex $t2_wide 0] $bottom_y(t2) [lindex $t2_wide 1] [expr {$t2_step + 0.5}]
 
 # ib capacitor under the mirror, its top plate reached from the left
 set ib_cap_y [expr {$mirror_bottom - 2.5 - [plate_h ib_cap]}]
@@ -638,7 +794,7 @@ foreach x [list $nmos_left $nmos_right] {
 rect m1 [expr {$nmos_left - 0.115}] $switch_top [expr {$nmos_left + 0.115}] $mirror_bottom
 rect nwell [expr {$pmos_left - 0.4}] [expr {$switch_bottom - 0.4}] [expr {$pmos_right + 0.4}] [expr {$switch_top + 0.4}]
 ring $pmos_left $switch_bottom $pmos_right $switch_top n
-pin vss m1 [expr {$mirror_left + 1.0}] $mirror_bottom
+pin vss m5 [expr {$mirror_left + 1.0}] $mirror_bottom
 
 # OUTPUT
 write_gds $output
