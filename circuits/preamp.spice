@@ -122,11 +122,11 @@ XRsn vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=2 m=2
 * PRE1 OUTPUT POLE
 * 0.27 pF a side puts a pole near 6 GHz outside the loops, so the LF loop's third-harmonic
 * peak is held 7 dB down at the cost of 0.5 dB of boost. Each MIM and the drawn wiring on its node
-* give the 273.2 fF of an 11.5 um MIM alone. The wiring is 70.4 fF (ap and an to every net but the
-* other side, plus twice their coupling, mean of the two), and 9.88 um gives
-* 2 x 9.88^2 + 0.76 x 9.88 = 202.7 fF.
-XCap ap vss sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88 mult=1 m=1
-XCan an vss sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88 mult=1 m=1
+* give the 273.2 fF of an 11.5 um MIM alone. The wiring is 76.0 fF (ap and an to every net but the
+* other side, plus twice their coupling, mean of the two), and 9.74 um gives
+* 2 x 9.74^2 + 0.76 x 9.74 = 197.1 fF.
+XCap ap vss sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74 mult=1 m=1
+XCan an vss sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74 mult=1 m=1
 
 * TAIL MIRROR
 * 96 um diode takes ib = 400 uA at 4.2 uA/um, low enough for a 0.18 V Vdsat at ss_hot_low. The

@@ -11,7 +11,7 @@ set size(divider_top) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 21.5}
 set size(divider_bot) {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 27.5}
 set size(switch_top)  {model sky130_fd_pr__pfet_01v8 w 5.0 l 0.25 nf 48}
 set size(switch_bot)  {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 8}
-set size(pole_cap)    {w 9.88 l 9.88}
+set size(pole_cap)    {w 9.74 l 9.74}
 set size(cm_cap)      {w 31.5 l 31.5}
 set size(ib_cap)      {w 22.2 l 22.2}
 

@@ -13,6 +13,7 @@ DESCRIPTION = "make pad: S11 and the eye at tt with 250 fF from each input pin t
 CONFIG = "runs/pad.toml"
 CORNER = "tt"
 OUT = ROOT / "build" / "pad"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 DECKS = OUT / "decks"
 SECTION = "Pad capacitance at the inputs"
 PAD_FF = 250
@@ -143,6 +144,7 @@ def main(argv=None):
             failures.append(f"- {bench}: {error}")
     add_section()
     text = section(values, failures, identity, records.netlist_kind(OUT / "sim"))
+    records.replace_section("runs/pad.py", text, DATASHEET)
     return records.record("runs/pad.py", text, "the runs", len(failures))
 
 

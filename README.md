@@ -2,7 +2,7 @@
 
 MAMDLE is a continuous-time receive equaliser for a 5 Gb/s backplane lane in SKY130. It is a double-loop,
 all-pole travelling-wave IIR filter. A two-stage preamp sums the input into node S. A centre buffer drives
-a 50 ohm lumped LC line of eight 24.1 ps sections from S. Two tap cells read the line at node 6 (HF) and at
+a 50 ohm lumped LC line of eight 24.0 ps sections from S. Two tap cells read the line at node 6 (HF) and at
 the far end, node 8 (LF), and feed their currents back into S. Each loop peaks where its round-trip delay
 is half a period, so together they lift the gain near 2.5 GHz. The feedback is negative at DC, so the boost
 comes from poles and the filter has no zeros. Each tap's tail current is set by a 4-bit code on its own
@@ -131,8 +131,10 @@ A Python model of the filter (`model/`) takes every block's small-signal admitta
 curve and its .noise from block testbenches that the `model` bench runs at each corner, on the same netlists
 as the whole circuit. It reads like its loop equation, S = A_pre x / (1 + a_LF + a_HF + a_Cgd), and predicts
 S21 at every pair of tap codes, the gain margin with the least over all 256 code pairs, PRBS15 eyes at 5 and
-6 Gb/s with the blocks' limiting in place, and an input-referred noise estimate. doc/model.md describes it and keeps its error budget over the
-corners.
+6 Gb/s with the blocks' limiting in place, and an input-referred noise estimate. Through the bench channel
+scaled from 8 to 16 dB its large-signal PRBS7 eye lies within 5 mV of the transistors' at tt and
+ss_hot_low (datasheet, Model against transistors). doc/model.md describes it and keeps its error budget over
+the corners.
 
 ## Running it
 
@@ -150,6 +152,10 @@ specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
 ngspice 45, Magic 8.3, netgen and KLayout, the sky130A kit under `PDK_ROOT`, and Python 3.11 with the
 packages in `requirements.txt`.
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+`signoff/largesig.toml` drives sines at the pins at 200 MHz and at the S21 peak, stepped from 5 to
+1200 mVpp, at tt and ss_hot_low. Its stretch rows print the 1 dB points against the plan's targets, and its
+two binding rows hold the smallest sine within 0.1 dB of the same deck's AC gain, so that a circuit already
+compressed there cannot give a 1 dB point.
 
 The preamp, the core (buffer, taps and tail_dacs), the output stage and the bias are each drawn by Magic
 from their own script in `layout/` (`preamp.tcl`, `core.tcl`, `output.tcl`, `bias.tcl`), which share the small geometry
@@ -161,13 +167,20 @@ to DRC, LVS and a row of its own, and `make plot` redraws `doc/*_layout.png` wit
 (`PYTHON_EXE`). These need the machine's Magic 8.3 and KLayout. After a whole sign-off run, `make runtime`
 prints the summed ngspice time of `build/signoff` by configuration and bench.
 
-Six runs stay outside CI and write their sections of `doc/crossings.md`, using at most three ngspice runs
-at a time (`RUNJOBS`): `make crossings` (every bench once at each crossing that is no row, and the two
+Ten runs stay outside CI, using at most three ngspice runs at a time (`RUNJOBS`). Seven write their sections
+of `doc/crossings.md`: `make crossings` (every bench once at each crossing that is no row, and the two
 split-passive cases), `make mismatch` (the loop bench at tt with 50 mismatch samples), `make overdrive`
 (a 1.6 Vpp input, then the normal 400 mVpp), `make codestep` (the code-change sweep at ff_hot_low and
 ff_cold_high), `make powerdown` (the off current and wake-up at ff, 85 C, 1.89 V, where leakage is highest,
-and a whole wake-up followed by data at tt) and `make noise-budget` (the noise bench at ff_hot_low split
-into its terms). The crossing rows are judged in CI through
+and a whole wake-up followed by data at tt), `make current-density` (every device's DC current at ss, 85 C,
+1.89 V with low resistance, where the supply current is highest, from which the drawn straps are sized) and
+`make noise-budget` (the noise bench at ff_hot_low split into its terms, each device grouped by the nets it
+joins). `make pad` adds 250 fF to each input pin for S11 and the eye at tt and writes its table into the
+record and the datasheet. `make channel-range` runs the eye bench at tt and ss_hot_low through the bench
+channel scaled from 0 to 16 dB, with the code pair that the model picks and with the taps off, and at four
+swings through 8 dB, and sets the model's large-signal eyes beside the transistors' in the datasheet. `make
+levers` tries each lever of the linear range in the model's large-signal solution and writes the study into
+the design notes. The crossing rows are judged in CI through
 `signoff/crossings.toml`. `make model-budget` runs the model bench at every locked corner and crossing row
 and writes the error budget into `doc/model.md`. After a whole sign-off run, `make datasheet` redraws the
 datasheet's plots and tables and the results table above from `build/signoff`, and `make touchstone` writes the model's two-ports at tt
@@ -178,11 +191,11 @@ for every code pair into `build/touchstone` (generated, not committed).
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: preamp, buffer, tap, tail_dac, line (with its inductor model), output, bias; core and mamdle are the levels above |
-| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup, headroom, pdoff, wakeup, eye_wake, codestep, overdrive, wake_eye, and each drawn block's own (preamp_input, core_dc, output_gain, bias_dc); the bench channel, the PRBS7 stimuli and the headroom bench's device copies, all generated, with their generators |
-| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, recovery, start-up, headroom, wake-up, code steps), run as the benches' post scripts |
-| `model/` | the filter model: its block testbenches and command bench, the loop equation, the large-signal eye, the noise estimate, the datasheet's plots and tables (and the results table of this README), and Touchstone output |
+| `benches/` | plain ngspice decks: ac, loop, step, eye, eye6, noise, s11, startup, headroom, pdoff, wakeup, eye_wake, codestep, largesig, overdrive, wake_eye, supply_op, and each drawn block's own (preamp_input, core_dc, output_gain, bias_dc); the bench channel, the PRBS7 stimuli and the headroom bench's device copies, all generated, with their generators |
+| `measure/` | measurements that ngspice cannot make (peak, margin, settling, eye, recovery, start-up, headroom, wake-up, code steps, first harmonics and 1 dB points), run as the benches' post scripts |
+| `model/` | the filter model: its block testbenches and command bench, the loop equation, the large-signal eye, the channel scaled in loss, the levers of the linear range, the noise estimate, the datasheet's plots and tables (and the results table of this README), and Touchstone output |
 | `layout/` | the Magic scripts of the preamp, core, output stage and bias, their shared procedures, the finger merge of their extractions, and the layout plot |
-| `runs/` | the runs outside CI (crossings, mismatch, overdrive, code steps, power-down, noise budget, model budget) and their configurations, and the run-time table |
-| `signoff/` | the sign-off configurations (the locked corners, the crossing rows, and each drawn block), the locked limits and the pending list |
+| `runs/` | the runs outside CI (crossings, mismatch, overdrive, code steps, power-down, current density, channel range, levers, pad capacitance, noise budget, model budget) and their configurations, and the run-time table |
+| `signoff/` | the sign-off configurations (the locked corners, the crossing rows, the large-signal bench, and each drawn block), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, the channel, the model and the runs, and the planted faults |
 | `doc/` | the datasheet, the model's description and error budget, the design review table, design notes, the floorplan, each drawn block's layout notes and the record of the runs outside CI |

@@ -54,7 +54,7 @@ ib_buf, ib_lf and ib_hf are ordered from left to right as the core's pins are, a
 
 ## Current density
 
-We hold every drawn strap to the plan's limits (Current density in the drawn blocks), 0.65 mA/um on m1 and m2 and 1.5 mA/um on m3 and m4, at its DC current at ss, 85 C, 1.89 V with low resistance. On the extraction that corner gives 627.6 uA on ib_pre, 626.9 uA on ib_buf, 229.1 uA on ib_lf, 154.9 uA on ib_hf, 156.3 uA on ib_out and 2.06 mA from vdd (`signoff sim signoff/bias.toml bias_dc --corner ss_hot_low --at vdd=1.89`). That is 3% above ss_hot_low, because the multiplier's current follows its resistor and mobility rather than the supply. The script's SIZES block gives every strap's width with its current.
+We hold every drawn strap to the plan's limits (Current density in the drawn blocks), 0.65 mA/um on m1 and m2 and 1.5 mA/um on m3 and m4, at its DC current at ss, 85 C, 1.89 V with low resistance. On the extraction that corner gives 627.6 uA on ib_pre, 626.9 uA on ib_buf, 229.1 uA on ib_lf, 154.9 uA on ib_hf, 156.3 uA on ib_out and 2.06 mA from vdd (`signoff sim signoff/bias.toml bias_dc --corner ss_hot_low --at vdd=1.89`). That is 3% above ss_hot_low, because the multiplier's current follows its resistor and mobility rather than the supply. The recorded operating point of the whole circuit at that corner (`make current-density`, doc/crossings.md) gives the same output currents within 0.1%. The script's SIZES block gives every strap's width with its current.
 
 Only the vdd trunk carries more than 1 mA.
 

@@ -103,3 +103,74 @@ The keeper holds the pins' common mode in power-down, and the wake-up row allows
 
 ## PMOS rows in the shared layout procedures
 The shared procedures of layout/procs.tcl were written for NMOS rows. Drawing the bias, two of their habits showed. A size written without a decimal point (l 1, w 1) is halved as an integer in Tcl, which gave a finger pitch of 0.29 um at l = 1 and gate contacts shorted to their strips at w = 1, so every size in the SIZES blocks keeps its decimal point. The kit's PMOS generator places its gate contacts 45 nm further from the channel than the NMOS one, so the gate bars that the procedures draw at the NMOS distance left m1 notches under their vias (DRC). The bias starts its gate bars 0.05 um further out, and the preamp fills the stubs of its PMOS switch to the contact's width.
+
+## Scaled channel that passed nothing
+The first run of the channel-range record gave no eye at all through the 0 dB channel, with 34 to 68 bit errors at tt and ss_hot_low (make channel-range, extracted blocks). The channel generator hung the skin-effect branches after each section's inductor and joined the last branch to the next section, so a lossless line with no branches left each inductor ending on a node of its own, and the line was open. The generator now ends the inductor on the next section's node when there are no branches, and leaves out the zero-ohm series resistor. A test compares the 0, 4, 12 and 16 dB netlists with the channel's own ABCD model, as the bench channel's netlist already was.
+
+## Output stage straps held to their current
+The output stage's vdd bar carried 16.4 mA on 1.65 um of m2 and its whole tail reached vss through the guard ring's 0.23 um of m1, at the operating point of the most supply current (make current-density). Widening the bars, the unit stubs and the risers in place raised the coupling between outp and outn from 15.7 to 27.6 fF, because the 3.4 um m1 stubs ran under the outp bar's m2 and the m4 risers over the outn bar (Magic's extraction of the output stage). Opening the outp bar's m2 over the outn stubs and narrowing the bar past the last unit gave 22.5 fF. Bars on m3 alone, or an outp bar narrower than outn's, gained nothing. The right-hand risers carry the most, since the units lie to the right of the pair, so they were widened from 1.8 to 2.0 um after a nodal model of the drawn straps put the last outp riser at 0.96 of its estimate. The vss current now leaves on its own bands and bar, and the guard rings and capacitor plates each touch vss at one point, so they carry no DC.
+
+## Peak frequency after the straps were sized
+Sizing the drawn straps from their current (layout notes, Current density) added capacitance at S. The preamp's S straps, risers and bands went from 0.45 um to 0.75 to 2.2 um, and its wiring on sp and sn from 13.9 and 13.75 fF to 17.5 and 18.1 fF (Magic's extraction), which lowered the combined peak by 5 to 6 MHz at every corner. The core's wider S straps cost 1.9 MHz more and the output stage's 0.4 MHz. The peak fell to 2.2385 GHz at ss_hot, 38.5 MHz inside the row's lower limit, and 2.7435 GHz at ff_cold (signoff sim, bench ac, extracted blocks). We shortened the line's sections from 1.2 to 1.187 nH, with the series resistance scaled to keep Q at 8, and the peak now reads 2.248 GHz at ss_hot and 2.755 GHz at ff_cold, 48 and 45 MHz inside the limits, and 2.300 and 2.728 GHz at the crossing rows. The preamp's drain wiring on ap and an grew from 70.4 to 76.0 fF, so its pole capacitors went from 9.88 to 9.74 um to hold the 273 fF that the pole near 6 GHz was designed for.
+
+## Levers for the linear range
+
+MAMDLE limits at its specified input (datasheet, Large-signal behaviour). Before any circuit changes, each
+lever of the plan's section Linear range and channel range is tried in the model's large-signal solution,
+which predicts the transistors' eyes through 8 to 16 dB within 5 mV at tt and ss_hot_low (datasheet, Model
+against transistors). A lever reshapes a block's static curve and keeps its small-signal terms:
+
+- A stage at k times its current with the same gm (a narrower pair at k times the overdrive) has the curve
+  k y(v / k), and so do both taps at each code. Degenerated, the pair is k times wider at k times the current
+  with r = (k - 1) / (k gm) between its sources, so that its gm is the same and its curve is more linear up to
+  the same limit.
+- PRE2's range is widened inside the preamp's one curve, taking PRE1 as a square-law pair with 2 I / gm =
+  0.24 V, PRE2's curve read back through PRE1's and stretched.
+- The post-amplifier lever halves the preamp's current into S and doubles the output after the loop,
+  outside it and free of limiting.
+
+The arithmetic beside the table (the plan, Linear range and channel range; the design review, round 4):
+
+- **Node 8 (case 33).** The buffer's current sees about 21 ohm to node 8 and 25 ohm at the near end, so the
+  4.3 mA tail gives at most about 181 mVpp at node 8 fully steered. The loop turns each dB of buffer
+  compression near the peak into about 2.6 dB of output, since a 4.3 dB margin is a return ratio of 0.61. The
+  buffer is the lever that the model ranks first: at tt, 1.5 times its tail with degeneration gains 16 mV
+  and twice its tail 20 mV.
+- **The taps (case 34).** With the current a side, 2 I / gm is 0.23 V (HF) and 0.29 V (LF). The model gives
+  their range almost nothing through 12 dB at 400 mVpp (0.4 mV at tt for twice the range), because the
+  buffer limits the line's swing first.
+- **Node S (case 35).** PRE2's and the taps' added range brings DC into S, 1 to 2 mA a side for the levers
+  above, which must come from degenerated PMOS sources rather than R_S, since S would otherwise fall by the
+  preamp's gain times PRE2's 1 dB point over 1.8 (about 80 mV at tt for 400 mVpp) and the taps' share more,
+  about 1.4 times that at ss_hot_low. The noise column counts such a source as 4kT / R a side with 0.3 V
+  across its degeneration. The buffer's levers add no DC at S, but at k times the overdrive a narrower pair
+  lowers its sources, and so its tail's headroom, by about (k - 1) 0.14 V at tt, and the degenerated pair
+  drops about as much on its resistors. At ss_hot_low the headroom row has about 0.1 V to spare.
+- **Noise.** A stage widened at its own gm keeps its noise, so only the PMOS sources and the post-amplifier
+  move the estimate. Behind a post-amplifier of 2 everything after the preamp counts twice at the input:
+  923 uV at ff_hot_low, over the 600 uV limit, so that lever is out whatever its eye.
+- **ss_hot_low.** No lever gives more than 4.6 mV there, because the boost rather than the swing limits it.
+  With every block linear the model's eye at the same codes is 83.7 mV, against 80.2 mV limited
+  (datasheet, Channel range).
+
+The table lists the levers by the least of their two eyes. Twice the buffer's tail with degeneration leads,
+with 113.1 mV at tt and 84.8 mV at ss_hot_low against 92.9 and 80.2 mV today, for 4.3 mA more at tt and the
+same noise estimate. Per milliampere, 1.5 times with degeneration gains the most. The redesign confirms its
+choice on the transistors.
+
+<!-- begin: generated by runs/levers.py, do not edit -->
+Generated by runs/levers.py (make levers) from the model bench (signoff sim ... model) at tt, ss_hot_low and ff_hot_low, on circuits/ and layout/ as committed in 56dc422, with uncommitted changes, extracted blocks. Each eye is the model's large-signal PRBS7 eye at 5 Gb/s and 400 mVpp through the bench channel scaled to 11.95 dB at 2.5 GHz, at the code pair that the lever opens widest. The current is what the lever adds at tt, and the S current is the DC that it adds at S a side, which a PMOS source must carry. The noise is the model's input-referred estimate at ff_hot_low with both taps at full code.
+
+| Lever | Added current (mA) | Added at S, a side (mA) | Eye at tt (mV) | Codes at tt | Eye at ss_hot_low (mV) | Codes at ss_hot_low | Noise (uV) | Least eye gained a mA (mV) |
+|---|---|---|---|---|---|---|---|---|
+| buffer tail 2 times, degenerated | 4.3 | 0.0 | 113.1 | 15, 8 | 84.8 | 14, 6 | 541 | 1.07 |
+| half the preamp's gain, post-amplifier of 2 outside the loop | 10.0 | 0.0 | 110.9 | 15, 8 | 84.3 | 14, 6 | 923 | 0.41 |
+| buffer tail 2 times, narrower pair | 4.3 | 0.0 | 110.5 | 15, 9 | 84.3 | 15, 6 | 541 | 0.95 |
+| buffer tail 1.5 times, degenerated | 2.1 | 0.0 | 108.9 | 15, 10 | 84.1 | 15, 6 | 541 | 1.81 |
+| buffer tail 1.5 times, narrower pair | 2.1 | 0.0 | 106.0 | 14, 12 | 83.2 | 14, 7 | 541 | 1.40 |
+| PRE2's range 2 times | 4.0 | 2.0 | 94.6 | 15, 15 | 80.6 | 14, 9 | 549 | 0.09 |
+| PRE2's range 1.5 times | 2.0 | 1.0 | 94.3 | 15, 15 | 80.5 | 14, 9 | 545 | 0.15 |
+| both taps' range 2 times | 3.9 | 1.9 | 93.3 | 15, 15 | 80.3 | 14, 9 | 549 | 0.03 |
+| both taps' range 1.5 times | 1.9 | 1.0 | 93.2 | 15, 15 | 80.3 | 14, 9 | 545 | 0.05 |
+| today's circuit | 0.0 | 0.0 | 92.9 | 15, 15 | 80.2 | 14, 9 | 541 |  |
+<!-- end: generated by runs/levers.py -->
