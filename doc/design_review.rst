@@ -15,8 +15,16 @@ Revision 4 followed the landing that made the specification whole. Its netlists,
 datasheet were read, it was run as CI on a clean clone, and cases it had never run were run. The plan's new
 section on work beyond the specification was then read by one more reviewer with no part in it. The third
 table holds the cases of that round that the drawn preamp, output stage and bias, the run-time work, the
-power-down mode and the code-change bench answer. The datasheet cases of the same round (large-signal
-figures and supply rejection) are not built yet.
+power-down mode and the code-change bench answer. Supply rejection, a datasheet case of the same round, is
+not built yet.
+
+Revision 5 followed the drawn-blocks landing, whose netlists, layout pictures, notes and records were read,
+and which was run at four sine amplitudes and through a channel of the reviewers' own. Its new section on
+the linear range was read by one reviewer with no part in it. The fourth table holds the cases of that round
+that the large-signal bench, the channel-range records, the current-density work, the noise budget and the
+pad figures answer. Cases 33 to 35 of the same round (the buffer's swing at node 8, the taps' range and the
+DC budget at S) belong to the redesign for linear range; their arithmetic stands beside the lever study in
+the design notes (Levers for the linear range).
 
 The last column names the bench, row or recorded run that covers each case. Cases still open in
 ``signoff/pending`` are named as such.
@@ -246,3 +254,57 @@ Round 3, revision 4
        the transistors (CI run of eafd0e9).
      - Model figures ``model_margin_least_db`` and its codes in the datasheet (Model predictions); row
        ``gain_margin_both`` at ff_cold_high.
+
+Round 4, revision 5
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The large-signal figures took their small-signal value from a 50 mVpp sine, already about 2 dB
+       compressed at 2.5 GHz, so a bench built that way would pass a circuit compressed at the peak.
+     - serious
+     - The large-signal bench makes its own small-signal reference, an AC analysis in the same deck, and
+       its smallest sine is 5 mVpp, because 10 mVpp is already 0.1 dB down at the peak at tt. The post fails
+       the run where the two differ by more than 0.1 dB at either frequency, and two binding rows of the
+       configuration hold the same. RESULTS_36
+     - ``signoff/largesig.toml`` (rows ``smallest_sine_200mhz``, ``smallest_sine_peak`` and the stretch rows
+       of the 1 dB points); tests of the measurement in ``tests/test_largesig.py`` (a known compression
+       curve, unequal values in both orders, garbled input).
+   * - Current density was checked nowhere: the output stage's 1.65 um m2 vdd bar carried about 10 mA, the S
+       straps 2 to 3 mA on 0.45 um of m3, and the corner of the most supply current was in no
+       configuration.
+     - serious
+     - The operating point at ss, 85 C, 1.89 V with low resistance is recorded once with every device's
+       current, and every metal strap, bar and riser of the preamp, core, output stage and bias is sized
+       from it, with vias to match and each current beside its size in the script's SIZES block. vdd and vss
+       now run on m5 in the preamp and on m3 to m5 in the output stage. Each block's layout notes tabulate
+       every strap over 1 mA with its ratio (0.97 at most) and IR drop. li1 and single contacts are not held,
+       and neither is the kit generator's m1 over each source and drain strip, which stands in
+       ``signoff/pending``. The wider S straps cost 5 to 8 MHz of peak, which the line's sections
+       (1.187 nH) gave back.
+     - ``make current-density`` (doc/crossings.md, Operating point of the most supply current); each block's
+       layout notes, Current density; ``signoff/pending`` rows ``current_density`` and ``preamp_s_wiring``.
+   * - The noise budget named the wrong devices on the extracted netlists: the renamed resistors read as
+       preamp tails and output tail, 19% of the noise power at ff_hot_low.
+     - moderate
+     - Each device is grouped by the nets that it joins in its own block, read through the hierarchy of
+       the netlist that the run simulated. A group that catches nothing, a device that fits no group or
+       two, and a term that no device owns each fail the run. At ff_hot_low the resistors that the old
+       grouping missed read in their own groups: the output's back-termination 147 uV, R_S 125 uV, the
+       input terminations 106 uV and PRE1's loads 90 uV of the 547 uV.
+     - ``tests/test_noise_budget.py`` (the grouping on the real extracted netlists, and refusals);
+       ``make noise-budget`` (doc/crossings.md).
+   * - The S11 bench and every whole-circuit bench have bare pins.
+     - minor
+     - S11 and the eye at tt with 250 fF from each input pin to ground, beside bare pins, as datasheet
+       figures. The S11 bench also stopped one step short of 2.5 GHz, and now takes a point there. At tt
+       the pads take S11 from -18.3 to -13.4 dB, worst at 2.5 GHz, and the eye from 122.2 to 121.9 mV with
+       no bit error.
+     - ``make pad`` (datasheet, Pad capacitance; doc/crossings.md).
+

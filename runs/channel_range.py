@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import records
 from records import ROOT, RunError
 
@@ -26,6 +28,7 @@ SWINGS = (100, 400, 800, 1200)   # mVpp, through AMPLITUDE_LOSS
 AMPLITUDE_LOSS = 8
 COMPARED = ((8, 400), (12, 400), (16, 400), (12, 100))  # (dB, mVpp) where the model meets the transistors
 SIM_MINUTES = 240
+PIN_TOLERANCE_DB = 0.01
 
 
 # CASES
@@ -100,6 +103,15 @@ def write_decks(runs):
 
 def model_folder(corner):
     return OUT / "model" / "spec" / "model" / corner
+
+
+def check_pins(blocks, corner):
+    """The channel path computed from the bench channel's ABCD must match the preamp testbench's own."""
+    ratio = channel.pins(blocks, gen_channel.BENCH) / blocks.pin_channel
+    inside = blocks.frequency <= 20e9
+    worst = float(np.max(np.abs(20 * np.log10(np.abs(ratio[inside])))))
+    if worst > PIN_TOLERANCE_DB:
+        raise RunError(f"at {corner} the computed pins differ from the simulated ones by {worst:.3g} dB")
 
 
 def model_picks():
@@ -228,6 +240,8 @@ def main(argv=None):
                       "-j", str(options.j), "--out", str((OUT / "sim" / corner).relative_to(ROOT))],
                      OUT / f"sim_{corner}.log", SIM_MINUTES)
 
+    for corner in CORNERS:
+        check_pins(load(model_folder(corner)), corner)
     transistors, failures = transistor_eyes(runs)
     model, linear = model_eyes(runs), model_eyes(runs, linear=True)
     kind = records.netlist_kind(OUT / "sim" / CORNERS[0])

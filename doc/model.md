@@ -64,6 +64,20 @@ the slow corners. The bench channel and the stimulus's
 raised-cosine edges are the eye bench's own. PRBS15 (32767 bits, runs of up to 15 equal bits) gives a smaller
 eye than PRBS7 at every corner.
 
+## Other channels, codes and swings
+
+The preamp testbench feeds one copy of the preamp through the bench channel, so the model's channel path is
+the simulated one. For a channel of another loss (`make channel-range`, `make levers`) the model computes the
+pins' voltage from the channel's own ABCD (benches/gen_channel.py), the eye bench's 50 ohm a side and 10 nF
+coupling, and the preamp's input impedance from its testbench; with S held the preamp's Norton current
+follows the pins, so it is scaled by the same ratio. Through the bench channel this reproduces the simulated
+pin voltage within 0.00001 dB and 0.000001 rad. A tap at code c keeps its full-code curve's shape, scaled to c / 15 of the
+current and to the gm ratio of its small-signal terms, as a square-law pair's would be; a tap at code 0 keeps
+only its small-signal term. Through 8 to 16 dB the model's large-signal PRBS7 eye lies within 5 mV of the
+eye bench at tt and ss_hot_low (datasheet, Model against transistors). At low loss the code pair that it
+picks is not the transistors' best: through 4 dB at tt the transistors open 151.6 mV with both taps off
+against 132.2 mV at the model's pair (14, 14), because the blocks stay at the full-code operating point.
+
 ## Noise
 
 The noise estimate adds the preamp's and the core's Norton noise currents and the output stage's noise
