@@ -256,8 +256,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(records.command("channel_range", main))
-    except ModelError as error:
-        print(f"channel_range: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(records.command("channel_range", main, (ModelError,)))

@@ -97,8 +97,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(records.command("levers", main))
-    except ModelError as error:
-        print(f"levers: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(records.command("levers", main, (ModelError,)))

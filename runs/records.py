@@ -122,11 +122,11 @@ def record(script, text, what, failures=0):
     return 0
 
 
-def command(name, main):
+def command(name, main, expected=()):
     """Run a script's main, turning the failures that it expects into a message and exit code 1."""
     try:
         return main()
-    except (RunError, OSError, subprocess.TimeoutExpired) as error:
+    except (RunError, OSError, subprocess.TimeoutExpired, *expected) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 

@@ -222,8 +222,8 @@ static curves do not show.
 
 ## Large-signal behaviour
 
-MAMDLE limits at its specified input. The preamp, the buffer and the taps all compress before the output
-stage does, and the loop multiplies the compression of the buffer and the taps near the peak, where a gain
+MAMDLE limits at its specified input, mostly in the buffer and the preamp (design notes, Levers for the
+linear range). The loop multiplies the compression of the buffer and the taps near the peak, where a gain
 margin of about 4.3 dB is a return ratio of 0.61. A compressed tap near 2.5 GHz lowers the boost, while at
 200 MHz, where the loop is negative feedback, it raises the gain instead.
 

@@ -107,6 +107,12 @@ The shared procedures of layout/procs.tcl were written for NMOS rows. Drawing th
 ## Scaled channel that passed nothing
 The first run of the channel-range record gave no eye at all through the 0 dB channel, with 34 to 68 bit errors at tt and ss_hot_low (make channel-range, extracted blocks). The channel generator hung the skin-effect branches after each section's inductor and joined the last branch to the next section, so a lossless line with no branches left each inductor ending on a node of its own, and the line was open. The generator now ends the inductor on the next section's node when there are no branches, and leaves out the zero-ohm series resistor. A test compares the 0, 4, 12 and 16 dB netlists with the channel's own ABCD model, as the bench channel's netlist already was.
 
+## Preamp straps held to their current
+The preamp's vss return ran along the guard rings' 0.23 um of m1 at about 60 times the m1 estimate, and its vdd wire from the pin at 17 times. vdd now runs on m5 bars down the left side and along each resistor row, and vss leaves each mirror row on m3 and runs down a 9 um m5 trunk. A via drawn too narrow writes no cut and still passes DRC: the first sp strap-to-band via, 0.36 um wide, left sp split in two, which LVS found, so every junction's cut count is now read back from the GDS. The first complete drawing put 18.0 and 18.4 fF on sp and sn and 72 and 76 fF on ap and an, because the m2 of the drain straps ran over the tail strips and t1 carried m4. Moving the drain straps to m3 over pads on their own strips and taking t1's m4 away brought ap and an to 66.8 and 70.5 fF before the last straps were added. Partial head plates, near risers on m4 and stacked m3 and m4 risers each gained 0.1 fF or less on S. Putting both R_S units of a side beside each other would remove the risers that cross PRE2, but it gives up the interleaving that the plan asks for, so it was not done. The wiring on S ends at 17.5 and 18.1 fF (design notes, Peak frequency after the straps were sized).
+
+## Core straps held to their current
+The first build of the sized core shorted l0p to the buffer's tail, because the rightmost tail riser's new m4 overlapped l0p's wider drop, which starts at l0p's last strip rather than at the pair's end (LVS of the core). The risers are now spread only over the part of the pair left of the drop. Tightening the gaps between straps from 0.4 to 0.3 um, to fit taller straps, added about 2.7 fF from l0p to the tail and 1.1 fF from sp to the tail, so the gaps stay at 0.4 um or more and the pair's straps moved apart to 0.6 um. l0 wires on 1.6 um of m5 coupled l0p to l0n through their thick sides and gave about 1 fF more than 2.3 um of m4, and m3 with m4 at 1.15 um about 5 fF more. The tail_dacs' vss column first ran between the two tail_dacs across both l0 wires (about 1.2 fF each) and now runs right of the taps. The diode row's tail strap first stopped its m4 under the pair and carried 1.07 of its estimate, so it became 1.1 um wide. The sized straps lowered the peak by 1.9 MHz at every corner.
+
 ## Output stage straps held to their current
 The output stage's vdd bar carried 16.4 mA on 1.65 um of m2 and its whole tail reached vss through the guard ring's 0.23 um of m1, at the operating point of the most supply current (make current-density). Widening the bars, the unit stubs and the risers in place raised the coupling between outp and outn from 15.7 to 27.6 fF, because the 3.4 um m1 stubs ran under the outp bar's m2 and the m4 risers over the outn bar (Magic's extraction of the output stage). Opening the outp bar's m2 over the outn stubs and narrowing the bar past the last unit gave 22.5 fF. Bars on m3 alone, or an outp bar narrower than outn's, gained nothing. The right-hand risers carry the most, since the units lie to the right of the pair, so they were widened from 1.8 to 2.0 um after a nodal model of the drawn straps put the last outp riser at 0.96 of its estimate. The vss current now leaves on its own bands and bar, and the guard rings and capacitor plates each touch vss at one point, so they carry no DC.
 

@@ -79,5 +79,21 @@ so their wires carry no estimate. The tap codes, pd and pdb are static logic lev
 | bias | ib_buf, ib_lf, ib_hf | m4, m3, m3 | 20.0, 31.9 and 56.3, all at 82.9 (bias's own coordinates) |
 | bias | ib_out | m4 | 90.7, 74.6 (bias's own coordinates) |
 
+## Supply and signal wires at the level above
+
+The drawn blocks hold their own straps to the plan's current-density estimates (each block's layout notes,
+Current density), so the wires that meet their pins at the level above must carry the same currents. At
+the operating point of the most supply current (ss, 85 C, 1.89 V, low resistance) that asks for:
+
+| Block | Pin | Layer in the block | Current (mA) | Least width at the level above |
+|---|---|---|---|---|
+| preamp | vdd | m5 | 25.6 | 11.1 um of m5 |
+| preamp | vss | m5 | 20.1 | 8.8 um of m5 |
+| core | vss | m5 | 13.6 | 5.9 um of m5 |
+| core | sp, sn | m4 | 3.0 | 2.0 um of m4 |
+| core | l0p, l0n | m4 | 3.3 | 2.2 um of m4 |
+| output | vdd | m4 | 16.4 | 11 um of m3 or m4 |
+| output | vss | m4 | 16.5 | 11 um of m3 or m4 |
+
 The output stage is placed by the line's far end, whose place follows the inductors, so its pins are
 given in its own coordinates.

@@ -131,9 +131,9 @@ Meeting 10 fF would need fewer or smaller R_S heads or a PRE2 with fewer drain s
 
 The rest is spread over the deeper S straps, the bands and the head stacks. Each riser that crosses PRE2 couples, with its head, about 1.3 fF to the other side of S, which is most of the 2.6 fF between sp and sn. Partial head plates, near risers on m4, and near risers of m3 and m4 together at 1.1 um each saved 0.1 fF or less, or added to it. Giving each side both its R_S units on one side of PRE2 would remove the two crossing risers, but it would give up the interleaving that holds R_S's match against a gradient.
 
-Coupling to a common-mode node such as t1 or t2 loads a differential signal as fully as capacitance to vss does, and coupling between the two sides of a pair counts twice. Counted that way, the wiring is 20.1 fF on sp and 20.7 fF on sn (15.4 and 15.3 fF before), and 74.2 fF on ap and 77.9 fF on an (76.0 fF on average, against 70.4 fF before). The pole capacitors take up the latter. A MIM of side s gives 2 s^2 + 0.76 s fF, so the 11.5 um capacitor alone gave the schematic 273.2 fF. 9.88 um gives 202.7 fF, which with 76.0 fF of wiring makes 278.7 fF, 2.0% above it. A 9.74 um capacitor would bring it back, a change of the schematic and the SIZES block together.
+Coupling to a common-mode node such as t1 or t2 loads a differential signal as fully as capacitance to vss does, and coupling between the two sides of a pair counts twice. Counted that way, the wiring is 20.1 fF on sp and 20.7 fF on sn (15.4 and 15.3 fF before), and 74.2 fF on ap and 77.9 fF on an (76.0 fF on average, against 70.4 fF before). The pole capacitors take up the latter. A MIM of side s gives 2 s^2 + 0.76 s fF, so the 11.5 um capacitor alone gave the schematic 273.2 fF. The 9.88 um capacitors drawn before gave 202.7 fF, which with 76.0 fF of wiring made 278.7 fF, 2.0% above it, so the schematic and the SIZES block now give 9.74 um: 197.1 fF, and 273.1 fF with the wiring measured beside the 9.88 um plates.
 
-The whole circuit's AC bench measures what this costs, at ss_hot, ff_cold and tt on every drawn block's extraction (`signoff sim signoff/mamdle.toml ac --samples 0`). With the same core, output and bias extractions under both, the preamp drawn before the straps were sized gives a peak of 2.244, 2.749 and 2.468 GHz, and the present one 2.239, 2.744 and 2.462 GHz. At ss_hot that is 39 MHz inside the 2.2 GHz limit, under the 40 MHz that the plan asks for (section Floorplan and the drawn blocks). Scaling the present extraction's capacitance on sp and sn back to 13.86 and 13.75 fF restores the earlier peak at both corners, and scaling ap and an back does not move it, so S accounts for the whole shift.
+The whole circuit's AC bench measures what this costs, at ss_hot, ff_cold and tt on every drawn block's extraction (`signoff sim signoff/mamdle.toml ac --samples 0`). With the same core, output and bias extractions under both, the preamp drawn before the straps were sized gives a peak of 2.244, 2.749 and 2.468 GHz, and the present one 2.239, 2.744 and 2.462 GHz. At ss_hot that is 39 MHz inside the 2.2 GHz limit, under the 40 MHz that the plan asks for (section Floorplan and the drawn blocks). Scaling the present extraction's capacitance on sp and sn back to 13.86 and 13.75 fF restores the earlier peak at both corners, and scaling ap and an back does not move it, so S accounts for the whole shift. With the core's and output stage's sized straps as well the peak fell to 2.2385 GHz at ss_hot, and the line's sections were shortened from 1.2 to 1.187 nH to recentre it: 2.248 GHz at ss_hot and 2.755 GHz at ff_cold (design notes, Peak frequency after the straps were sized).
 
 On the bench above, swept from 100 MHz up, the extracted preamp of ef9d104 had its gain from the source to S fall 3 dB at 5.14 GHz at tt, 5.84 GHz at ss_hot_low and 6.48 GHz at ff_cold. On 112a587 it fell at 4.44, 5.07 and 5.66 GHz, and the schematic with 11.5 um capacitors falls at 5.38, 6.22 and 6.95 GHz. The wiring on S, which has no capacitor of its own to absorb it, is still in these figures.
 
