@@ -4,13 +4,13 @@ MAMDLE tap codes stepped while PRBS7 at 5 Gb/s runs through the bench channel
 
 * CASE
 * The worst case of the recorded sweep (make codestep): both taps from 15 to 0 and back, the upper bits
-* 100 ps ahead of the lower ones. Its recovery is the longest because the eye with both taps off is small.
+* 300 ps ahead of the lower ones. Its recovery is the longest because the eye with both taps off is small.
 * codes A and B of each tap
 .param lf_a=15 lf_b=0 hf_a=15 hf_b=0
 * the lower three bits move to B at this bit boundary and back 191 bits later
 .param step_bit=254
 * code3 moves skew before (order 1) or after (order -1) the lower bits
-.param skew=100p order=1
+.param skew=300p order=1
 
 * TIMING
 .param ui=200p edge=50p

@@ -66,12 +66,12 @@ code moves S's common mode by 120 to 150 mV, and an upper bit that moves up to 4
 lower ones passes the code through 0 or 15 on its way. The recorded sweep at ff_hot_low and ff_cold_high
 (doc/crossings.md, Code changes while running) steps each tap from 7 to 8 and from 15 to 0 and back, and both
 taps together from 15 to 0 and back, with the upper bit 0 to 400 ps early or late. None of the 90 runs gave a bit error. The longest
-recovery, 17 bits, came with both taps stepping from 15 to 0 at ff_hot_low, where the eye with both taps off
-is only 4 mV through the bench channel, so that 5% of it is 0.2 mV; S's common mode moved by up to 265 mV in
-that case. The decoupling, steered legs and thermometer-coded bits that would soften a code step were
-therefore not built. That case, with the upper bits 100 ps ahead, is the pair of rows codestep_errors and
-codestep_recovery at tt (no bit error, 6 bits) and ff_hot_low (no bit error, 17 bits), against a limit of no
-bit error and 40 bits.
+recovery, 18 bits, came with both taps stepping from 15 to 0 at ff_hot_low with the upper bits 300 ps
+ahead, where the eye with both taps off is only 3.8 mV through the bench channel, so that 5% of it is
+0.2 mV; S's common mode moved by up to 264 mV in the sweep. The decoupling, steered legs and
+thermometer-coded bits that would soften a code step were therefore not built. That case is the pair of
+rows codestep_errors and codestep_recovery at tt (no bit error, TT_BITS bits) and ff_hot_low (no bit error,
+FHL_BITS bits), against a limit of no bit error and 40 bits.
 
 ## Peak boost against tap code
 
