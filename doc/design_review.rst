@@ -272,7 +272,9 @@ Round 4, revision 5
      - The large-signal bench makes its own small-signal reference, an AC analysis in the same deck, and
        its smallest sine is 5 mVpp, because 10 mVpp is already 0.1 dB down at the peak at tt. The post fails
        the run where the two differ by more than 0.1 dB at either frequency, and two binding rows of the
-       configuration hold the same. RESULTS_36
+       configuration hold the same. In the CI run of af29ee3 the 5 mVpp sine lies within 0.03 dB of the
+       AC gain at both frequencies at tt and ss_hot_low, and the 1 dB points are 178 mVpp (200 MHz) and
+       33 mVpp (peak) at tt, 308 and 75 mVpp at ss_hot_low.
      - ``signoff/largesig.toml`` (rows ``smallest_sine_200mhz``, ``smallest_sine_peak`` and the stretch rows
        of the 1 dB points); tests of the measurement in ``tests/test_largesig.py`` (a known compression
        curve, unequal values in both orders, garbled input).

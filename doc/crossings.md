@@ -13,7 +13,7 @@ that it joins in its own block, so Magic's renamed resistors fall in their own g
 
 ## Rows at the crossings
 
-The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of eafd0e9, with every
+The crossing rows of signoff/crossings.toml, from the CI run of .ci/run on a clean clone of af29ee3, with every
 block but the line extracted. The limits are the specification's, except those of headroom, divider_switch,
 pd_current, wakeup, eye_after_wakeup, codestep_errors and codestep_recovery, which are the project's. The last
 five are held at ff_hot_low alone.
@@ -21,26 +21,26 @@ five are held at ff_hot_low alone.
 | Row | Figure | Limit | ff_cold_high | ff_hot_low |
 |---|---|---|---|---|
 | function | eye.bit_errors | at most 0 | 0 | 0 |
-| peak_boost | ac.boost_db | at least 8 dB | 10.86 | 10.63 |
-| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.298 | 2.725 |
-| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 10.69 | 7.75 |
-| gain_margin_both | loop.margin_both_db | at least 3 dB | 4.116 | 4.584 |
-| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 8.228 | 9.082 |
-| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 10.08 | 8.791 |
-| settling_both | step.settle_both_ns | at most 5 ns | 1.455 | 1.3 |
-| settling_lf | step.settle_lf_ns | at most 5 ns | 1.922 | 0.8495 |
-| settling_hf | step.settle_hf_ns | at most 5 ns | 2.013 | 0.7109 |
-| eye_opening | eye.eye_mv | at least 60 mV | 111.5 | 78.61 |
-| noise | noise.in_rms_uv | at most 600 uV | 309.7 | 547 |
-| model_agreement | model.boost_error_db | at most 1 dB | 0.000281 | 0.0003146 |
-| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 10.86 (missed) | 10.63 (missed) |
+| peak_boost | ac.boost_db | at least 8 dB | 10.77 | 10.54 |
+| peak_frequency | ac.peak_ghz | 2.2 to 2.8 GHz | 2.3 | 2.728 |
+| lf_secondary_peak | ac.lf_secondary_db | at least 6 dB | 10.72 | 7.748 |
+| gain_margin_both | loop.margin_both_db | at least 3 dB | 4.141 | 4.611 |
+| gain_margin_lf | loop.margin_lf_db | at least 3 dB | 8.248 | 9.096 |
+| gain_margin_hf | loop.margin_hf_db | at least 3 dB | 10.14 | 8.857 |
+| settling_both | step.settle_both_ns | at most 5 ns | 1.455 | 1.297 |
+| settling_lf | step.settle_lf_ns | at most 5 ns | 1.924 | 0.8472 |
+| settling_hf | step.settle_hf_ns | at most 5 ns | 2.014 | 0.7083 |
+| eye_opening | eye.eye_mv | at least 60 mV | 110.7 | 78.8 |
+| noise | noise.in_rms_uv | at most 600 uV | 309.9 | 547.1 |
+| model_agreement | model.boost_error_db | at most 1 dB | 0.0003093 | 0.0003007 |
+| boost_stretch | ac.boost_db | at least 12 dB (stretch) | 10.77 (missed) | 10.54 (missed) |
 | headroom | headroom.headroom_mv | at least 50 mV | 529 | 260.8 |
 | divider_switch | headroom.divider_switch_mv | at most 2 mV | 0.7188 | 1.103 |
-| pd_current | pdoff.off_current_ua | at most 20 uA |  | 4.594 |
-| wakeup | wakeup.wake_us | at most 2 us |  | 0.4048 |
+| pd_current | pdoff.off_current_ua | at most 20 uA |  | 4.599 |
+| wakeup | wakeup.wake_us | at most 2 us |  | 0.4049 |
 | eye_after_wakeup | eye_wake.bit_errors | at most 0 |  | 0 |
 | codestep_errors | codestep.bit_errors | at most 0 |  | 0 |
-| codestep_recovery | codestep.recovery_bits | at most 40 bits |  | 17 |
+| codestep_recovery | codestep.recovery_bits | at most 40 bits |  | 18 |
 
 The rows that the specification holds at the typical corner alone (function_typical, power, eye_mismatch and
 gain_margin_mismatch) are not in signoff/crossings.toml, since neither crossing is typical.
@@ -54,13 +54,13 @@ common-mode divider switches with pd low, the row divider_switch.
 
 | Corner | headroom_mv | pre | buf | out | daclf | dachf | bias | divider_switch_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 346.4 | 346.4 | 519.7 | 559 | 493.6 | 570.5 | 838.7 | 0.8996 |
+| tt | 346.4 | 346.4 | 519.7 | 558.9 | 493.6 | 570.5 | 838.7 | 0.8996 |
 | ss_cold | 286.2 | 286.2 | 493.7 | 513.8 | 468.1 | 527.3 | 777.7 | 0.8858 |
-| ss_hot | 240.8 | 240.8 | 355.7 | 411.4 | 348.1 | 434.7 | 735.1 | 0.854 |
-| ff_cold | 481.7 | 481.7 | 672 | 733 | 633 | 702.6 | 933.9 | 0.9587 |
-| ss_hot_low | 160.6 | 160.6 | 208.9 | 283.6 | 200.4 | 311.1 | 633.7 | 1.139 |
-| ff_cold_high | 529 | 529 | 764.3 | 807.3 | 720.5 | 776.2 | 996.5 | 0.7188 |
-| ff_hot_low | 260.8 | 260.8 | 345.9 | 391.9 | 311.1 | 411.9 | 688.5 | 1.103 |
+| ss_hot | 240.8 | 240.8 | 355.7 | 411.3 | 348 | 434.6 | 735.1 | 0.854 |
+| ff_cold | 481.7 | 481.7 | 672 | 732.9 | 633 | 702.5 | 933.9 | 0.9587 |
+| ss_hot_low | 160.6 | 160.6 | 208.9 | 283.6 | 200.3 | 311 | 633.7 | 1.139 |
+| ff_cold_high | 529 | 529 | 764.3 | 807.2 | 720.4 | 776.2 | 996.5 | 0.7188 |
+| ff_hot_low | 260.8 | 260.8 | 345.9 | 391.9 | 311 | 411.9 | 688.5 | 1.103 |
 
 ## Mismatch rows
 
@@ -68,10 +68,10 @@ Ten fixed-seed samples each, from the same CI run. Sigma is the sample standard 
 
 | Row | Figure | Limit | Least | Greatest | Sigma |
 |---|---|---|---|---|---|
-| boost_mismatch_ss_hot_low (project) | ac.boost_db at ss_hot_low | at least 8 dB | 9.022 | 9.406 | 0.1308 |
-| gain_margin_mismatch_ff_cold_high (project) | loop.margin_both_db at ff_cold_high | at least 3 dB | 4.029 | 4.54 | 0.1603 |
-| gain_margin_mismatch | loop.margin_both_db at tt | at least 3 dB | 4.205 | 4.599 | 0.1257 |
-| eye_mismatch | eye.eye_mv at tt | at least 60 mV | 117.2 | 125.2 | 2.429 |
+| boost_mismatch_ss_hot_low (project) | ac.boost_db at ss_hot_low | at least 8 dB | 8.939 | 9.323 | 0.1297 |
+| gain_margin_mismatch_ff_cold_high (project) | loop.margin_both_db at ff_cold_high | at least 3 dB | 4.052 | 4.56 | 0.159 |
+| gain_margin_mismatch | loop.margin_both_db at tt | at least 3 dB | 4.23 | 4.62 | 0.1247 |
+| eye_mismatch | eye.eye_mv at tt | at least 60 mV | 117.1 | 124.5 | 2.354 |
 
 ## Crossings that are no row
 
@@ -233,7 +233,7 @@ signoff/mamdle.toml plants it as the fault vcm_low with fails = "spec:headroom",
 crossing rows and the other benches were not run with the fault.
 
 Since the keeper was added, the fault's divider reads about 0.61 of vdd while the keeper, which keeps the old
-ratio at ten times the resistance, lifts vcm to about 0.625 of vdd. In the CI run of eafd0e9 the fault run of
+ratio at ten times the resistance, lifts vcm to about 0.625 of vdd. In the CI run of af29ee3 the fault run of
 the headroom row read -16.3 mV at ss_hot_low and stayed above 50 mV at the other four locked corners (the
 highest 264.6 mV), so the row still catches it, now at one corner. Its build is now the preamp's alone.
 
