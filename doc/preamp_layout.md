@@ -16,7 +16,7 @@ From the bottom up:
 - A resistor row of ten columns, one of them empty.
 - The pairs row, PRE1 on the left and PRE2 near the right edge.
 - A second resistor row of ten columns.
-- The capacitors: vcm's 2 pF over the termination, and the two PRE1 pole capacitors (9.88 um square) stacked over R_S.
+- The capacitors: vcm's 2 pF over the termination, and the two PRE1 pole capacitors (9.74 um square) stacked over R_S.
 
 Each resistor row holds, from left to right, four termination units, three PRE1 load units, an empty column and two R_S units. The loads sit over the middle of PRE1, so that its drain straps carry little current along their length. The empty column lets PRE2's tail cross the lower row and the pole capacitors' wires cross the upper one, clear of every signal head. inp and inn leave on m4 at x = -83.08 um, 2.3 um inside the left edge, where the floorplan brings the inputs in. The rows end at x = -73.52 um. Left of them, vdd comes down the cell's left side on an m5 bar from its pin to the lower row, and vdd and vcm run down on m3 to the divider rows.
 
@@ -74,7 +74,7 @@ Every pin keeps its place. vdd and vss move up to m5, where the bars that carry 
 
 ## Schematic changes
 
-The divider in `circuits/preamp.spice` is written as the series units that are drawn (2 x 21.5 um and 5 x 27.5 um at w = 1.41), so that LVS compares like with like. The total lengths are unchanged, but each unit brings its own contact heads of about 220 ohm. The top leg is 2.8% and the bottom leg 3.5% higher than the single long devices, and vcm moves from 0.7583 to 0.7597 of vdd at tt. The pole capacitors are 9.88 um square instead of 11.5 um, so that each, with the drawn wiring on its node, gives what the 11.5 um capacitor gave the schematic alone (see Extracted wiring). Every other device keeps its schematic line. Magic extracts the resistors as `sky130_fd_pr__res_high_po_5p73` and `_1p41` without a width, and signoff matches them to the schematic's `sky130_fd_pr__res_high_po` at w = 5.73 and 1.41. The kit's models for the two names are the same device, so the extraction simulates as the schematic does.
+The divider in `circuits/preamp.spice` is written as the series units that are drawn (2 x 21.5 um and 5 x 27.5 um at w = 1.41), so that LVS compares like with like. The total lengths are unchanged, but each unit brings its own contact heads of about 220 ohm. The top leg is 2.8% and the bottom leg 3.5% higher than the single long devices, and vcm moves from 0.7583 to 0.7597 of vdd at tt. The pole capacitors are 9.74 um square instead of 11.5 um, so that each, with the drawn wiring on its node, gives what the 11.5 um capacitor gave the schematic alone (see Extracted wiring). Every other device keeps its schematic line. Magic extracts the resistors as `sky130_fd_pr__res_high_po_5p73` and `_1p41` without a width, and signoff matches them to the schematic's `sky130_fd_pr__res_high_po` at w = 5.73 and 1.41. The kit's models for the two names are the same device, so the extraction simulates as the schematic does.
 
 The switches and the keeper are drawn exactly as the schematic writes them, XSdt as 48 fingers of 5 um at L = 0.25 um and XSdb as 8 fingers of 5 um at 0.15 um, each with a dummy finger at either end tied to its source, and the keeper as its 70 separate units. XSdt was first drawn at L = 0.15 um with 32 fingers; its leakage at ff_hot_low then moved the keeper 11 mV off the divider (see Keeper tracking), and the schematic and the SIZES block were changed together.
 
