@@ -32,10 +32,15 @@ run that the results name, and the layout plot by `layout/plot.py` (`make plot`)
 |---|---|
 | Supply | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
-| Input | AC-coupled through series capacitors outside the IP (10 nF in every testbench). The internal divider holds the pins at 0.76 vdd. 400 mVpp differential into the matched 100 ohm load, from an 800 mVpp source behind 100 ohm |
+| Input | AC-coupled through series capacitors outside the IP (10 nF in every testbench but the step testbench, which uses 100 nF). The internal divider holds the pins at 0.76 vdd. 400 mVpp differential into the matched 100 ohm load, from an 800 mVpp source behind 100 ohm |
 | Output | DC-coupled into a 100 ohm differential load between outp and outn |
 | Tap-code and pd levels | 1.8 V CMOS. A high code bit switches in its leg of the tap's tail mirror |
 | Tap codes | each code switches in that many unit mirrors of the tap's tail (1, 2, 4 and 8 units a bit), so code 15 is full scale and code 0 turns the tap off |
+
+At power-up the bias starts within microseconds (row startup), but the pins start near 0 V and reach their
+common mode only as the outside coupling capacitors charge through the divider. With 10 nF this takes about
+750 us, five time constants of the divider's 7.6 kohm and the two capacitors. Every other figure assumes that
+operating point, so data should wait for it.
 
 Each tap's reference comes from the bias core, and the drawn core holds the full-code tail current within 15.2
 to 17.2 times that reference (the row dac_full_scale of `signoff/core.toml`, in the results below).
@@ -51,9 +56,14 @@ back-termination. No pd switch is in a signal path: each one is on a gate or in 
 | Parameter | Condition | Value |
 |---|---|---|
 | Supply current, pd high | after the circuit has run, transient | at most 20 uA (row pd_current): 4.23 uA at tt, 5.23 uA at ff_cold at most over the locked corners and ff_hot_low, and 5.08 uA at ff, 85 C, 1.89 V |
-| Wake-up | pd falling to every tail current within 1% of its final value and the pins within 10 mV of their common mode | at most 2 us (row wakeup): 0.43 us at tt, 0.76 us at ss_cold at most |
+| Wake-up | from a steady power-down with the coupling capacitors charged (after the IP has run with pd low, or after pd has been high for many keeper time constants), pd falling to every tail current within 1% of its final value and the pins within 10 mV of their common mode | at most 2 us (row wakeup): 0.43 us at tt, 0.76 us at ss_cold at most |
 | Pins' common-mode error 2 us after waking | | 0.50 mV at most (ss_hot_low), 0.26 mV at ff, 85 C, 1.89 V |
 | First data after waking | pins' common mode 10 mV low, PRBS7 through the bench channel | no bit error (row eye_after_wakeup): inner eye 122.4 mV at tt, 99.2 mV at ss_hot_low and 78.9 mV at ff_hot_low |
+
+A wake-up soon after a power-up with pd high does not meet the wake-up figure, because the pins then charge
+through the keeper. The keeper's time constant with 10 nF is about 1.5 ms (76 kohm and the two capacitors),
+so the pins are still far below their common mode when pd falls, and they then charge through the divider as
+they do at power-up (Operating conditions).
 
 The keeper's 4 to 5 uA is nearly all of the off current, and leakage adds little even at ff, 85 C, 1.89 V, so
 the tail nodes are not clamped in power-down. A whole wake-up followed by data at tt is recorded in doc/crossings.md (Power-down outside
@@ -67,8 +77,8 @@ lower ones passes the code through 0 or 15 on its way. The recorded sweep at ff_
 (doc/crossings.md, Code changes while running) steps each tap from 7 to 8 and from 15 to 0 and back, and both
 taps together from 15 to 0 and back, with the upper bit 0 to 400 ps early or late. None of the 90 runs gave a bit error. The longest
 recovery, 18 bits, came with both taps stepping from 15 to 0 at ff_hot_low with the upper bits 300 ps
-ahead, where the eye with both taps off is only 3.8 mV through the bench channel, so that 5% of it is
-0.2 mV; S's common mode moved by up to 264 mV in the sweep. The decoupling, steered legs and
+ahead, where the eye with both taps off, sampled at the full-code phase, is only 3.8 mV through the bench
+channel, so that 5% of it is 0.2 mV; S's common mode moved by up to 264 mV in the sweep. The decoupling, steered legs and
 thermometer-coded bits that would soften a code step were therefore not built. That case is the pair of
 rows codestep_errors and codestep_recovery at tt (no bit error, 7 bits) and ff_hot_low (no bit error,
 18 bits), against a limit of no bit error and 40 bits.
@@ -112,7 +122,9 @@ from the `model` bench at the same corner, built from block testbenches of the s
 columns are the locked corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, res and cap high), ss_hot (1.71 V,
 85 C, res and cap high), ff_cold (1.89 V, -20 C, res and cap low) and ss_hot_low (1.71 V, 85 C, res and cap
 low). The last two are crossing rows: ff_cold_high (1.89 V, -20 C, res and cap high) and ff_hot_low (ff,
-1.71 V, 85 C, res and cap low). A blank cell is a corner where the row is not held.
+1.71 V, 85 C, res and cap low). A blank cell is a corner where the row is not held. The settling rows come
+from the step testbench, a 200 mV differential EMF step behind 100 ohm with a 30 ps edge, AC-coupled through
+100 nF. The circuit limits at that level (Large-signal behaviour), so the figures hold for that step.
 
 <!-- begin: generated by model/datasheet.py: results, do not edit -->
 Generated by model/datasheet.py (make datasheet) from the signoff runs of commit af29ee3 in build/signoff.
@@ -168,6 +180,12 @@ Generated by model/datasheet.py (make datasheet) from the signoff runs of commit
 | bias_ratio (bias) | 1.45 to 1.51 | extracted bias | ss_hot_low | 1.478 |
 | bias_ratio (bias) | 1.45 to 1.51 | extracted bias | tt | 1.48 |
 <!-- end: generated by model/datasheet.py: results -->
+
+The block rows of the last table are held at tt, ff_cold and ss_hot_low alone. At the high-resistance corners,
+where preamp_rin is not held, the input resistance rises above the row's 104 ohm, to 111.3 ohm at ss_cold,
+115.7 ohm at ss_hot and 111.7 ohm at ff_cold_high (signoff sim of the preamp_input testbench on the extracted
+preamp of f640908, with those corners added to a copy of `signoff/preamp.toml`, run once outside CI). S11
+stays within its row at ss_cold and ss_hot (results above).
 
 ## Model predictions
 
