@@ -71,17 +71,17 @@ CI). The start-up circuit works with pd held low as before (row startup).
 
 ## Code changes while running
 
-The tap codes may change while data flows, and their bits need not switch together. A full step of the LF
-code moves S's common mode by 120 to 150 mV, and an upper bit that moves up to 400 ps before or after the
-lower ones passes the code through 0 or 15 on its way. The recorded sweep at ff_hot_low and ff_cold_high
+The tap codes may change while data flows, and their bits need not switch together. A full step of the LF code
+moves S's common mode by 120 to 150 mV, and an upper bit that moves up to 400 ps before or after the lower
+ones passes the code through 0 or 15 on its way. The recorded sweep at ff_hot_low and ff_cold_high
 (doc/crossings.md, Code changes while running) steps each tap from 7 to 8 and from 15 to 0 and back, and both
-taps together from 15 to 0 and back, with the upper bit 0 to 400 ps early or late. None of the 90 runs gave a bit error. The longest
-recovery, 18 bits, came with both taps stepping from 15 to 0 at ff_hot_low with the upper bits 300 ps
-ahead, where the eye with both taps off, sampled at the full-code phase, is only 3.8 mV through the bench
-channel, so that 5% of it is 0.2 mV; S's common mode moved by up to 264 mV in the sweep. The decoupling, steered legs and
-thermometer-coded bits that would soften a code step were therefore not built. That case is the pair of
-rows codestep_errors and codestep_recovery at tt (no bit error, 7 bits) and ff_hot_low (no bit error,
-18 bits), against a limit of no bit error and 40 bits.
+taps together from 15 to 0 and back, with the upper bit 0 to 400 ps early or late. None of the 90 runs gave a
+bit error. The longest recovery, 18 bits, came with both taps stepping from 15 to 0 at ff_hot_low with the
+upper bits 300 ps ahead, where the eye with both taps off, sampled at the full-code phase, is only 3.8 mV
+through the bench channel, so that 5% of it is 0.2 mV; S's common mode moved by up to 264 mV in the sweep. The
+decoupling, steered legs and thermometer-coded bits that would soften a code step were therefore not built.
+That case is the pair of rows codestep_errors and codestep_recovery at tt (no bit error, 7 bits) and
+ff_hot_low (no bit error, 18 bits), against a limit of no bit error and 40 bits.
 
 ## Peak boost against tap code
 
